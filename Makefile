@@ -1,0 +1,44 @@
+# Clock generator pll
+
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+
+.PHONY: setup unit loop test pending times plots clean
+
+# Python environment for the benches and tests
+setup: $(VENV)/.ready
+
+$(VENV)/.ready: requirements.txt
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --upgrade pip
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+	touch $@
+
+# Unit tests of the measurement code
+unit: setup
+	$(PYTHON) -m pytest -q tests
+
+# Closed loop on transistors at the typical corner
+loop: setup
+	signoff sim signoff/pll.toml loop --corner tt
+
+# Everything CI runs
+test: unit
+	signoff run signoff/pll.toml; status=$$?; \
+	$(MAKE) --no-print-directory pending times; exit $$status
+
+pending:
+	@echo "Pending items (signoff/pending):"
+	@cat signoff/pending
+
+times: setup
+	@$(PYTHON) tools/bench_times.py build/signoff/pll
+
+# PNGs in doc/plots from the last runs at tt
+plots: setup
+	$(PYTHON) tools/plot_tuning.py build/signoff/pll.sim.vco/spec/vco/tt_temp_-40/tuning.csv doc/plots/tuning_tt.png
+	$(PYTHON) tools/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/lock.csv doc/plots/lock_tt.png
+
+clean:
+	rm -rf build

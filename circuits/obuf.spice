@@ -1,0 +1,178 @@
+* Output buffer and glitch-free clock select
+.subckt obuf vdda vssa ph0 ph1 ph2 ref_clk out_en bypass clk_out clk_vco
+
+* Phase receivers, one per ring phase
+* The NMOS is widened until the receiver threshold sits at the middle of the ring swing,
+* which sets the clk_out duty cycle.
+xprx0 q0 ph0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; receiver, threshold at mid-swing, same load on every phase
+xnrx0 q0 ph0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.191 as=0.191 pd=1.9 ps=1.9 ; receiver, threshold at mid-swing, same load on every phase
+xprx1 q1 ph1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; receiver, threshold at mid-swing, same load on every phase
+xnrx1 q1 ph1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.191 as=0.191 pd=1.9 ps=1.9 ; receiver, threshold at mid-swing, same load on every phase
+xprx2 q2 ph2 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; receiver, threshold at mid-swing, same load on every phase
+xnrx2 q2 ph2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.191 as=0.191 pd=1.9 ps=1.9 ; receiver, threshold at mid-swing, same load on every phase
+
+* Divider clock, never gated
+xpdv1 dv q1 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fanout 2
+xndv1 dv q1 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fanout 2
+xpdv2 clk_vco dv vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the first dmc23 cell
+xndv2 clk_vco dv vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the first dmc23 cell
+xpdmy dummy q2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; dummy, loads q2 like q0 and q1
+xndmy dummy q2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dummy, loads q2 like q0 and q1
+
+* Oscillator clock
+xpco1 cob q0 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fanout 2
+xnco1 cob q0 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fanout 2
+xpco2 co cob vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the flip-flop clocks and the gate
+xnco2 co cob vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the flip-flop clocks and the gate
+
+* Reference clock
+xprc1 rcb ref_clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small input load on ref_clk
+xnrc1 rcb ref_clk vssa vssa sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; small input load on ref_clk
+xprc2 rc rcb vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the flip-flop clocks and the gate
+xnrc2 rc rcb vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the flip-flop clocks and the gate
+
+* Path requests
+xpenb out_enb out_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; logic, minimum
+xnenb out_enb out_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic, minimum
+xpbyb bypassb bypass vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; logic, minimum
+xnbyb bypassb bypass vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic, minimum
+xprqo0 rqo_p0 out_enb vdda vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; logic, series stack
+xprqo1 rqo_p1 bypass rqo_p0 vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; logic, series stack
+xprqo2 req_osc gate_ref rqo_p1 vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.731 as=0.731 pd=5.62 ps=5.62 ; logic, series stack
+xnrqo0 req_osc out_enb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic
+xnrqo1 req_osc bypass vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic
+xnrqo2 req_osc gate_ref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic
+xprqr0 rqr_p0 bypassb vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; logic, series stack
+xprqr1 req_ref gate_osc rqr_p0 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; logic, series stack
+xnrqr0 req_ref bypassb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic
+xnrqr1 req_ref gate_osc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; logic
+
+* Oscillator path synchroniser
+xpfo1mia fo1mi_p req_osc vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master input, open while the clock is high
+xpfo1mie fo1_m cob fo1mi_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master input, open while the clock is high
+xnfo1mie fo1_m co fo1mi_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master input, open while the clock is high
+xnfo1mia fo1mi_n req_osc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master input, open while the clock is high
+xpfo1mq fo1_qm fo1_m vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master output, minimum
+xnfo1mq fo1_qm fo1_m vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master output, minimum
+xpfo1mfa fo1mf_p fo1_qm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master keeper, minimum
+xpfo1mfe fo1_m co fo1mf_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master keeper, minimum
+xnfo1mfe fo1_m cob fo1mf_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master keeper, minimum
+xnfo1mfa fo1mf_n fo1_qm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master keeper, minimum
+xpfo1sia fo1si_p fo1_qm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave input, open while the clock is low
+xpfo1sie fo1_s co fo1si_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave input, open while the clock is low
+xnfo1sie fo1_s cob fo1si_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave input, open while the clock is low
+xnfo1sia fo1si_n fo1_qm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave input, open while the clock is low
+xpfo1sq sync_osc fo1_s vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave output, minimum
+xnfo1sq sync_osc fo1_s vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave output, minimum
+xpfo1sfa fo1sf_p sync_osc vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave keeper, minimum
+xpfo1sfe fo1_s cob fo1sf_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave keeper, minimum
+xnfo1sfe fo1_s co fo1sf_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave keeper, minimum
+xnfo1sfa fo1sf_n sync_osc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave keeper, minimum
+xpfo2mia fo2mi_p sync_osc vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master input, open while the clock is high
+xpfo2mie fo2_m cob fo2mi_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master input, open while the clock is high
+xnfo2mie fo2_m co fo2mi_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master input, open while the clock is high
+xnfo2mia fo2mi_n sync_osc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master input, open while the clock is high
+xpfo2mq fo2_qm fo2_m vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master output, minimum
+xnfo2mq fo2_qm fo2_m vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master output, minimum
+xpfo2mfa fo2mf_p fo2_qm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master keeper, minimum
+xpfo2mfe fo2_m co fo2mf_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master keeper, minimum
+xnfo2mfe fo2_m cob fo2mf_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master keeper, minimum
+xnfo2mfa fo2mf_n fo2_qm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master keeper, minimum
+xpfo2sia fo2si_p fo2_qm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave input, open while the clock is low
+xpfo2sie fo2_s co fo2si_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave input, open while the clock is low
+xnfo2sie fo2_s cob fo2si_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave input, open while the clock is low
+xnfo2sia fo2si_n fo2_qm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave input, open while the clock is low
+xpfo2sq gate_osc fo2_s vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave output, minimum
+xnfo2sq gate_osc fo2_s vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave output, minimum
+xpfo2sfa fo2sf_p gate_osc vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave keeper, minimum
+xpfo2sfe fo2_s cob fo2sf_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave keeper, minimum
+xnfo2sfe fo2_s co fo2sf_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave keeper, minimum
+xnfo2sfa fo2sf_n gate_osc vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave keeper, minimum
+
+* Reference path synchroniser
+* bypass = 0 clears both masters at once, so the reference path is closed even with
+* ref_clk stopped low. bypass must change clear of a rising ref_clk edge, which holds
+* for a controller clocked by ref_clk.
+xpfr1mia fr1mi_p req_ref vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master input, open while the clock is high
+xpfr1mie fr1_m rcb fr1mi_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master input, open while the clock is high
+xnfr1mie fr1_m rc fr1mi_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master input, open while the clock is high
+xnfr1mia fr1mi_n req_ref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master input, open while the clock is high
+xpfr1mc0 fr1mc_p0 fr1_m vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; master output, clear forces 0, series stack
+xpfr1mc1 fr1_qm bypassb fr1mc_p0 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; master output, clear forces 0, series stack
+xnfr1mc0 fr1_qm fr1_m vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master output, clear forces 0
+xnfr1mc1 fr1_qm bypassb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master output, clear forces 0
+xpfr1mfa fr1mf_p fr1_qm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master keeper, minimum
+xpfr1mfe fr1_m rc fr1mf_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master keeper, minimum
+xnfr1mfe fr1_m rcb fr1mf_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master keeper, minimum
+xnfr1mfa fr1mf_n fr1_qm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master keeper, minimum
+xpfr1sia fr1si_p fr1_qm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave input, open while the clock is low
+xpfr1sie fr1_s rc fr1si_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave input, open while the clock is low
+xnfr1sie fr1_s rcb fr1si_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave input, open while the clock is low
+xnfr1sia fr1si_n fr1_qm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave input, open while the clock is low
+xpfr1sq sync_ref fr1_s vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave output, minimum
+xnfr1sq sync_ref fr1_s vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave output, minimum
+xpfr1sfa fr1sf_p sync_ref vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave keeper, minimum
+xpfr1sfe fr1_s rcb fr1sf_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave keeper, minimum
+xnfr1sfe fr1_s rc fr1sf_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave keeper, minimum
+xnfr1sfa fr1sf_n sync_ref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave keeper, minimum
+xpfr2mia fr2mi_p sync_ref vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master input, open while the clock is high
+xpfr2mie fr2_m rcb fr2mi_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master input, open while the clock is high
+xnfr2mie fr2_m rc fr2mi_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master input, open while the clock is high
+xnfr2mia fr2mi_n sync_ref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master input, open while the clock is high
+xpfr2mc0 fr2mc_p0 fr2_m vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; master output, clear forces 0, series stack
+xpfr2mc1 fr2_qm bypassb fr2mc_p0 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; master output, clear forces 0, series stack
+xnfr2mc0 fr2_qm fr2_m vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master output, clear forces 0
+xnfr2mc1 fr2_qm bypassb vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master output, clear forces 0
+xpfr2mfa fr2mf_p fr2_qm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master keeper, minimum
+xpfr2mfe fr2_m rc fr2mf_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; master keeper, minimum
+xnfr2mfe fr2_m rcb fr2mf_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master keeper, minimum
+xnfr2mfa fr2mf_n fr2_qm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; master keeper, minimum
+xpfr2sia fr2si_p fr2_qm vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave input, open while the clock is low
+xpfr2sie fr2_s rc fr2si_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave input, open while the clock is low
+xnfr2sie fr2_s rcb fr2si_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave input, open while the clock is low
+xnfr2sia fr2si_n fr2_qm vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave input, open while the clock is low
+xpfr2sq gate_ref fr2_s vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave output, minimum
+xnfr2sq gate_ref fr2_s vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave output, minimum
+xpfr2sfa fr2sf_p gate_ref vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave keeper, minimum
+xpfr2sfe fr2_s rcb fr2sf_p vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; slave keeper, minimum
+xnfr2sfe fr2_s rc fr2sf_n vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave keeper, minimum
+xnfr2sfa fr2sf_n gate_ref vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; slave keeper, minimum
+
+* Clock gates and select
+xpgoa pass_oscb co vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate, equal edges
+xpgob pass_oscb gate_osc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate, equal edges
+xngoa pass_oscb co go_s vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate, equal edges, series pair
+xngob go_s gate_osc vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate, equal edges, series pair
+xpgra pass_refb rc vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate, equal edges
+xpgrb pass_refb gate_ref vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate, equal edges
+xngra pass_refb rc gr_s vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate, equal edges, series pair
+xngrb gr_s gate_ref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate, equal edges, series pair
+xpsela sel pass_oscb vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; select, equal edges
+xpselb sel pass_refb vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; select, equal edges
+xnsela sel pass_oscb sel_s vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; select, equal edges, series pair
+xnselb sel_s pass_refb vssa vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; select, equal edges, series pair
+
+* Output driver
+xpdr1 drv sel vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; fanout 3
+xndr1 drv sel vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fanout 3
+xpdr2 clk_out drv vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; drives the clkbuf_16 input and 50 fF
+xndr2 clk_out drv vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; drives the clkbuf_16 input and 50 fF
+
+* Wire loads
+cw_q0 q0 vssa 2f
+cw_q1 q1 vssa 2f
+cw_q2 q2 vssa 2f
+cw_co co vssa 4f
+cw_cob cob vssa 2f
+cw_rc rc vssa 3f
+cw_rcb rcb vssa 2f
+cw_ref_clk ref_clk vssa 5f
+cw_clk_vco clk_vco vssa 10f
+cw_clk_out clk_out vssa 5f
+cw_sel sel vssa 2f
+cw_drv drv vssa 2f
+cw_gate_osc gate_osc vssa 2f
+cw_gate_ref gate_ref vssa 2f
+cw_out_en out_en vssa 5f
+cw_bypass bypass vssa 5f
+.ends obuf

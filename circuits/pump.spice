@@ -1,0 +1,195 @@
+* Cascode charge pump with filter capacitor and reset switch
+.subckt pump vdda vssa up upb dn dnb rst rstb icp0 icp1 icp2 ib_cp ib_ugb vctrl vint
+
+* amplifier and cascode bias from ib_ugb
+xmbd ib_ugb ib_ugb vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=2 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 ; receives 10 uA, about 0.15 V overdrive
+xmbm nbu ib_ugb vdda vdda sky130_fd_pr__pfet_01v8 w=14 l=2 nf=2 ad=4.06 as=4.06 pd=29.16 ps=29.16 ; 5 uA to the nmos bias diode
+xmbn nbu nbu vssa vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; nmos bias diode, 5 uA
+xmbcn vbnc ib_ugb vdda vdda sky130_fd_pr__pfet_01v8 w=7 l=2 ad=2.03 as=2.03 pd=14.58 ps=14.58 ; 2.5 uA into the nmos cascode bias
+xmbcd vbnc vbnc vssa vssa sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long diode, sets about 0.2 V across the nmos sources
+xmbpn vbpc nbu vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2.5 uA out of the pmos cascode bias
+xmbpd vbpc vbpc vdda vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; long diode, sets about 0.2 V across the pmos sources
+
+* unit current reference, wide-swing cascode
+xmrp rp1 ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; one unit, 2.86 uA from bias
+xmrpc ib_cp vbpc rp1 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode, keeps the unit at the legs' drain voltage
+xmcp1 cp1 ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; two units to the nmos reference
+xmcpc1 vbn vbpc cp1 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; cascode
+xmcp2 cp1 ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmcpc2 vbn vbpc cp1 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmrnc1 vbn vbnc rn1 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cascode of the nmos reference
+xmrn1 rn1 vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit devices throughout, lvt bins differ with nf
+xmrnc2 vbn vbnc rn1 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrn2 rn1 vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* current bits
+xmi0n icp0b icp0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; bit inverter
+xmi0p icp0b icp0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmi1n icp1b icp1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi1p icp1b icp1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmi2n icp2b icp2 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi2p icp2b icp2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* leg f, 4 units
+xmpsf1 psf ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit source, 2.86 uA at 0.14 V overdrive
+xmpcf1 xup vbpc psf vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit cascode
+xmnsf1 nsf vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit sink
+xmncf1 xdn vbnc nsf vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit cascode
+xmpsf2 psf ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpcf2 xup vbpc psf vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnsf2 nsf vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmncf2 xdn vbnc nsf vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpsf3 psf ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpcf3 xup vbpc psf vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnsf3 nsf vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmncf3 xdn vbnc nsf vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpsf4 psf ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpcf4 xup vbpc psf vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnsf4 nsf vbn vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmncf4 xdn vbnc nsf vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* leg b0, 1 units
+xmgpb0n gpb0 icp0 ib_cp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate pass switch
+xmgpb0p gpb0 icp0b ib_cp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate pass switch
+xmgpb0o gpb0 icp0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the leg off
+xmgnb0n gnb0 icp0 vbn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate pass switch
+xmgnb0p gnb0 icp0b vbn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate pass switch
+xmgnb0o gnb0 icp0b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the leg off
+xmpsb01 psb0 gpb0 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit source, 2.86 uA at 0.14 V overdrive
+xmpcb01 xup vbpc psb0 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit cascode
+xmnsb01 nsb0 gnb0 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit sink
+xmncb01 xdn vbnc nsb0 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit cascode
+
+* leg b1, 2 units
+xmgpb1n gpb1 icp1 ib_cp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate pass switch
+xmgpb1p gpb1 icp1b ib_cp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate pass switch
+xmgpb1o gpb1 icp1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the leg off
+xmgnb1n gnb1 icp1 vbn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate pass switch
+xmgnb1p gnb1 icp1b vbn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate pass switch
+xmgnb1o gnb1 icp1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the leg off
+xmpsb11 psb1 gpb1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit source, 2.86 uA at 0.14 V overdrive
+xmpcb11 xup vbpc psb1 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit cascode
+xmnsb11 nsb1 gnb1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit sink
+xmncb11 xdn vbnc nsb1 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit cascode
+xmpsb12 psb1 gpb1 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpcb12 xup vbpc psb1 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnsb12 nsb1 gnb1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmncb12 xdn vbnc nsb1 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* leg b2, 4 units
+xmgpb2n gpb2 icp2 ib_cp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate pass switch
+xmgpb2p gpb2 icp2b ib_cp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate pass switch
+xmgpb2o gpb2 icp2 vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the leg off
+xmgnb2n gnb2 icp2 vbn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate pass switch
+xmgnb2p gnb2 icp2b vbn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; gate pass switch
+xmgnb2o gnb2 icp2b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the leg off
+xmpsb21 psb2 gpb2 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit source, 2.86 uA at 0.14 V overdrive
+xmpcb21 xup vbpc psb2 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; unit cascode
+xmnsb21 nsb2 gnb2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit sink
+xmncb21 xdn vbnc nsb2 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit cascode
+xmpsb22 psb2 gpb2 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpcb22 xup vbpc psb2 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnsb22 nsb2 gnb2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmncb22 xdn vbnc nsb2 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpsb23 psb2 gpb2 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpcb23 xup vbpc psb2 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnsb23 nsb2 gnb2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmncb23 xdn vbnc nsb2 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmpsb24 psb2 gpb2 vdda vdda sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpcb24 xup vbpc psb2 vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnsb24 nsb2 gnb2 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmncb24 xdn vbnc nsb2 vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* steering switches, idle side held at vctrl by the amplifier
+xmsup vctrl upb xup vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt so that it conducts down to vctrl = 0.45 V
+xmsupi vbuf up xup vdda sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same size as the output switch, equal drop
+xmsdn vctrl dn xdn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt so that it conducts up to vctrl = 1.35 V
+xmsdni vbuf dnb xdn vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same size as the output switch
+
+* unity-gain amplifier, complementary inputs, folded cascode
+xmapt ptail ib_ugb vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=2 nf=4 ad=8.12 as=8.12 pd=58.32 ps=58.32 ; 10 uA pmos tail
+xmap1 b1 vctrl ptail ptail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; pmos pair covers the low half
+xmap2 b2 vbuf ptail ptail sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; pmos pair
+xmant ntail nbu vssa vssa sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 10 uA nmos tail
+xman1 a1 vctrl ntail vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; nmos pair covers the high half
+xman2 a2 vbuf ntail vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; nmos pair
+xmat1 a1 ib_ugb vdda vdda sky130_fd_pr__pfet_01v8 w=42 l=2 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48 ; 15 uA fold source
+xmat2 a2 ib_ugb vdda vdda sky130_fd_pr__pfet_01v8 w=42 l=2 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48 ; 15 uA fold source
+xmac1 x1 vbpc a1 vdda sky130_fd_pr__pfet_01v8_lvt w=42 l=0.5 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48 ; cascode at the pump's density
+xmac2 vbuf vbpc a2 vdda sky130_fd_pr__pfet_01v8_lvt w=42 l=0.5 nf=6 ad=12.18 as=12.18 pd=87.48 ps=87.48 ; cascode
+xmbc1 x1 vbnc b1 vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; cascode at the pump's density
+xmbc2 vbuf vbnc b2 vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; cascode
+xmbm1 b1 x1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; wide-swing mirror, 15 uA
+xmbm2 b2 x1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 ; wide-swing mirror
+xcbuf vbuf vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; absorbs the switch transients, dominant pole
+
+* proportional capacitor and its reset gate
+xcprop vctrl vint sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78 ; 1.45 pF, bottom plate on vint
+xmrb1n rst1 rst vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; local drive keeps the load on rst small
+xmrb1p rst1 rst vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrb2n rsn rst1 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; drives about 0.3 pF of reset gates
+xmrb2p rsn rst1 vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmrb3n rstb1 rstb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same chain for the complement
+xmrb3p rstb1 rstb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrb4n rsp rstb1 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; drives the reset gates
+xmrb4p rsp rstb1 vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmrstn vctrl rsn vint vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 ; wide, settles C_prop within the reset pulse
+xmrstp vctrl rsp vint vdda sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=16 ad=32.48 as=32.48 pd=233.28 ps=233.28 ; standard pmos, its junction leakage offsets the nmos one
+xmdcn vctrl rsp vctrl vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 ; half-size dummy, takes back the channel charge
+xmdin vint rsp vint vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 ; half-size dummy
+xmdcp vctrl rsn vctrl vdda sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64 ; half-size dummy
+xmdip vint rsn vint vdda sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64 ; half-size dummy
+
+* wire loads
+cw_up up vssa 5f
+cw_upb upb vssa 5f
+cw_dn dn vssa 5f
+cw_dnb dnb vssa 5f
+cw_rst rst vssa 5f
+cw_rstb rstb vssa 5f
+cw_rst1 rst1 vssa 1f
+cw_rstb1 rstb1 vssa 1f
+cw_rsn rsn vssa 5f
+cw_rsp rsp vssa 5f
+cw_icp0 icp0 vssa 2f
+cw_icp1 icp1 vssa 2f
+cw_icp2 icp2 vssa 2f
+cw_ib_cp ib_cp vssa 5f
+cw_ib_ugb ib_ugb vssa 5f
+cw_vctrl vctrl vssa 10f
+cw_vint vint vssa 10f
+cw_nbu nbu vssa 2f
+cw_vbnc vbnc vssa 5f
+cw_vbpc vbpc vssa 5f
+cw_rp1 rp1 vssa 1f
+cw_cp1 cp1 vssa 1f
+cw_vbn vbn vssa 5f
+cw_rn1 rn1 vssa 1f
+cw_icp0b icp0b vssa 1f
+cw_icp1b icp1b vssa 1f
+cw_icp2b icp2b vssa 1f
+cw_xup xup vssa 3f
+cw_xdn xdn vssa 3f
+cw_vbuf vbuf vssa 5f
+cw_ptail ptail vssa 2f
+cw_ntail ntail vssa 2f
+cw_a1 a1 vssa 2f
+cw_a2 a2 vssa 2f
+cw_b1 b1 vssa 2f
+cw_b2 b2 vssa 2f
+cw_x1 x1 vssa 2f
+cw_psf psf vssa 1f
+cw_nsf nsf vssa 1f
+cw_psb0 psb0 vssa 1f
+cw_nsb0 nsb0 vssa 1f
+cw_gpb0 gpb0 vssa 2f
+cw_gnb0 gnb0 vssa 2f
+cw_psb1 psb1 vssa 1f
+cw_nsb1 nsb1 vssa 1f
+cw_gpb1 gpb1 vssa 2f
+cw_gnb1 gnb1 vssa 2f
+cw_psb2 psb2 vssa 1f
+cw_nsb2 nsb2 vssa 1f
+cw_gpb2 gpb2 vssa 2f
+cw_gnb2 gnb2 vssa 2f
+.ends pump

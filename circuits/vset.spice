@@ -1,0 +1,123 @@
+* Precharge ladder and switches
+.subckt vset vdda vssa pre_en pre_sel0 pre_sel1 vctrl vint
+
+* ladder, twelve equal units from vdda
+xrl12 vdda t11 vssa sky130_fd_pr__res_high_po w=1 l=1.2 ; about 0.77 kohm, 9 kohm in all, sized for 2 us settling of 48 pF
+xrl11 t11 t10 vssa sky130_fd_pr__res_high_po w=1 l=1.2
+xrl10 t10 t9 vssa sky130_fd_pr__res_high_po w=1 l=1.2
+xrl9 t9 t8 vssa sky130_fd_pr__res_high_po w=1 l=1.2
+xrl8 t8 t7 vssa sky130_fd_pr__res_high_po w=1 l=1.2
+xrl7 t7 t6 vssa sky130_fd_pr__res_high_po w=1 l=1.2
+xrl6 t6 t5 vssa sky130_fd_pr__res_high_po w=1 l=1.2
+xrl5 t5 t4 vssa sky130_fd_pr__res_high_po w=1 l=1.2
+xrl4 t4 t3 vssa sky130_fd_pr__res_high_po w=1 l=1.2
+xrl3 t3 t2 vssa sky130_fd_pr__res_high_po w=1 l=1.2
+xrl2 t2 t1 vssa sky130_fd_pr__res_high_po w=1 l=1.2
+xrl1 t1 lbot vssa sky130_fd_pr__res_high_po w=1 l=1.2
+xmlen lbot pre_en vssa vssa sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 ; ladder off while pre_en = 0, 20 ohm against 9 kohm
+
+* tap decode, 00 and 11 select the middle tap
+xms0n sel0b pre_sel0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; select inverter
+xms0p sel0b pre_sel0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xms1n sel1b pre_sel1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; select inverter
+xms1p sel1b pre_sel1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmd5n1 s5 pre_sel1 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; decode gate, min size
+xmd5n2 s5 sel0b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmd5p1 d5_s pre_sel1 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmd5p2 s5 sel0b d5_s vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmd7n1 s7 pre_sel0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; decode gate, min size
+xmd7n2 s7 sel1b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmd7p1 d7_s pre_sel0 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmd7p2 s7 sel1b d7_s vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmd6n1 s6 s5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; decode gate, min size
+xmd6n2 s6 s7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmd6p1 d6_s s5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmd6p2 s6 s7 d6_s vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmi5n s5b s5 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; select complement
+xmi5p s5b s5 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmi6n s6b s6 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi6p s6b s6 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmi7n s7b s7 vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmi7p s7b s7 vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xmenn enb pre_en vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; enable complement
+xmenp enb pre_en vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* tap multiplexer
+xmm5n vp s5 t5 vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; tap gate, a few hundred ohm at mid-rail
+xmm5p vp s5b t5 vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmm6n vp s6 t6 vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmm6p vp s6b t6 vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmm7n vp s7 t7 vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmm7p vp s7b t7 vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+
+* T-switch to vctrl, middle held at vint while off
+xmamcn vp pre_en mc vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; outer switch, sized with the ladder for 2 us settling
+xmamcp vp enb mc vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbmcn mc pre_en vctrl vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; inner switch, sees vint on both sides while off
+xmbmcp mc enb vctrl vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmcmcn hold enb mc vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; connects the follower while off
+xmcmcp hold pre_en mc vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* T-switch to vint, middle held at vint while off
+xmamin vp pre_en mi vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; outer switch, sized with the ladder for 2 us settling
+xmamip vp enb mi vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbmin mi pre_en vint vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; inner switch, sees vint on both sides while off
+xmbmip mi enb vint vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmcmin hold enb mi vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; connects the follower while off
+xmcmip hold pre_en mi vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* follower bias from a resistor
+xrf1 vdda fr1 vssa sky130_fd_pr__res_high_po w=0.35 l=160 ; four in series, about 2 uA at 1.8 V
+xrf2 fr1 fr2 vssa sky130_fd_pr__res_high_po w=0.35 l=160
+xrf3 fr2 fr3 vssa sky130_fd_pr__res_high_po w=0.35 l=160
+xrf4 fr3 fbias vssa sky130_fd_pr__res_high_po w=0.35 l=160
+xmfb fbias fbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; bias diode
+
+* follower of vint, nmos input, output on its inverting input
+xmft ftail fbias vssa vssa sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2 uA tail
+xmf1 fm vint ftail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input on vint
+xmf2 hold hold ftail vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input on the output
+xmfl1 fm fm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
+xmfl2 hold fm vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
+
+* wire loads
+cw_pre_en pre_en vssa 3f
+cw_pre_sel0 pre_sel0 vssa 2f
+cw_pre_sel1 pre_sel1 vssa 2f
+cw_vctrl vctrl vssa 5f
+cw_vint vint vssa 5f
+cw_lbot lbot vssa 2f
+cw_sel0b sel0b vssa 1f
+cw_sel1b sel1b vssa 1f
+cw_s5 s5 vssa 2f
+cw_s6 s6 vssa 2f
+cw_s7 s7 vssa 2f
+cw_s5b s5b vssa 2f
+cw_s6b s6b vssa 2f
+cw_s7b s7b vssa 2f
+cw_enb enb vssa 3f
+cw_vp vp vssa 3f
+cw_mc mc vssa 2f
+cw_mi mi vssa 2f
+cw_hold hold vssa 3f
+cw_fbias fbias vssa 1f
+cw_ftail ftail vssa 1f
+cw_fm fm vssa 1f
+cw_d5_s d5_s vssa 1f
+cw_d6_s d6_s vssa 1f
+cw_d7_s d7_s vssa 1f
+cw_t1 t1 vssa 1f
+cw_t2 t2 vssa 1f
+cw_t3 t3 vssa 1f
+cw_t4 t4 vssa 1f
+cw_t5 t5 vssa 1f
+cw_t6 t6 vssa 1f
+cw_t7 t7 vssa 1f
+cw_t8 t8 vssa 1f
+cw_t9 t9 vssa 1f
+cw_t10 t10 vssa 1f
+cw_t11 t11 vssa 1f
+cw_fr1 fr1 vssa 1f
+cw_fr2 fr2 vssa 1f
+cw_fr3 fr3 vssa 1f
+.ends vset

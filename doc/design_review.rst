@@ -1,0 +1,147 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading and by calculation from the
+kit's model files, without simulation. A second reading of the plan and the specification
+added cases C1 to C6. Each finding is listed with the case that showed it, its severity, the
+answer in the design and the test or run that covers it. "Exists" names a bench that runs in
+CI today; "later" names one that is not built yet and stands in ``signoff/pending``.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Answer in the design
+     - Covered by
+   * - R1
+     - The gain trim sees only K_VCO/N. With a resistor-based pump current, the MIM (±11%)
+       and res_high_po (±14%) corners move I_CP·R_eq to 0.74 at ss_hot and 1.36 at ff_cold,
+       so the bandwidth leaves 1 to 2 MHz.
+     - high
+     - The pump's unit current comes from a switched-capacitor reference in ``bias``
+       (I_u = V_ref·C_ref·f_ref, C_ref a MIM replica of C_prop's unit), so I_CP·R_eq is a
+       capacitor ratio and a tap ratio. Codes span 11.4 to 31.4 µA, nominal icp = 3.
+     - Exists: pump bench prints the pump current at every corner. Later: model bench with
+       I_CP and R_eq measured at each corner, bandwidth rows.
+   * - R2
+     - Flicker noise of nfet_01v8 starving devices alone gives about 15 ps of jitter at tt.
+     - high
+     - Every NMOS that sets a current in ring, vccs and bias is nfet_01v8_lvt, and PMOS
+       mirrors there have 100 µm² of gate or more.
+     - Later: noise bench with each device's flicker share at ss_hot, and a unit test of the
+       jitter integrator.
+   * - R3
+     - Calibration accepts a target only inside a band's 0.75 to 1.05 V window, while the
+       range rows look at 0.6 and 1.2 V, so N = 12 can fail calibration at ff_cold while
+       the range row passes.
+     - high
+     - Bands are sized against the calibration window. The vco bench prints f_cal_low_mhz,
+       f_cal_high_mhz and cal_overlap_pct, and the project rows cal_low, cal_high and
+       cal_overlap hold them at every corner and both temperature ends (see C1).
+     - Exists: vco bench. Later: model bench calibrating at every N and corner.
+   * - R4
+     - With rst ending 0.3 ns before the lock point, a feedback lead of more than 0.3 ns puts
+       down charge inside the reset and loses the proportional path.
+     - medium
+     - ``nocg`` delays ref_pfd by about 2.0 ns and ends rst 1.0 ns or more before it at every
+       corner. C_prop is 1.45 pF for the shorter hold. The loop bench steps by a 1.25 ns lag.
+     - Exists: loop bench at every corner. Later: lead step at tt as a make target.
+   * - R5
+     - An NMOS-input unity-gain amplifier stops tracking below about 0.8 V at ff -40 °C, so the
+       idle nodes of the pump dump charge and add 150 to 300 ps of static phase error.
+     - medium
+     - The pump's amplifier has complementary inputs and tracks 0.45 to 1.35 V at 1.71 V and
+       both temperature ends.
+     - Exists: pump bench at vctrl 0.6, 0.9 and 1.2 V, icp 0 and 7, with 20 mismatch samples.
+   * - R6
+     - Benches share no results, so a deck of detector, pump and filter alone cannot give the
+       reference spur, which needs K_VCO.
+     - medium
+     - The spur bench is a command bench that measures K_VCO on vccs and ring itself.
+     - Later: spur bench.
+   * - R7
+     - Leakage on vctrl and vint is held on C_prop for most of the period. 3 nA breaks -35 dBc,
+       and junction leakage grows about 1.5e4 times from 25 to 125 °C.
+     - medium
+     - Net leakage budget of 0.5 nA at 125 °C. The off switches of ``vset`` and ``cint`` have
+       a follower of vint on their far side, so they see vint on both sides.
+     - Later: spur bench at ss_hot printing leakage_na.
+   * - R8
+     - Loss of lock at two counts in 64 misses real unlocks, a change of N keeps the old band
+       and icp, and setting cint_sel can step vint.
+     - medium
+     - Any count difference is loss of lock, writes to N, band, icp and cint_sel restart from
+       precharge, and the idle C_int segment is held at vint inside ``cint``.
+     - Later: logic bench and model ramp.
+   * - R9
+     - out_en and bypass change 0.2 to 1.0 ns after a ref_clk edge, at any point of the
+       oscillator cycle, so clk_out can show a runt.
+     - medium
+     - ``obuf`` latches each enable on its own clock and opens a path only after the other is
+       closed (see C2).
+     - Later: gate bench and logic bench.
+   * - R10
+     - The loop bench planned 35 minutes of CPU, over the 30-minute run limit.
+     - medium
+     - The loop bench measures only what its figures need and has minutes = 45.
+     - Exists: CI prints each bench's wall time.
+
+Cases of the second reading
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Answer in the design
+     - Covered by
+   * - C1
+     - At -25% spread, band 7 gives about 750 MHz at 1.05 V and 809 MHz at 1.2 V. The range
+       row passes, but N = 16 falls above the calibration window, so the controller sets
+       cal_fail and the part loses its top frequency on slow silicon.
+     - high
+     - Project rows cal_low (f_cal_low_mhz 600 or less) and cal_high (f_cal_high_mhz 800 or
+       more) and cal_overlap (3% or more) at every corner and both temperature ends.
+     - Exists: vco bench.
+   * - C2
+     - Each enable is latched only by its own clock, and nothing makes one path wait for the
+       other, so leaving bypass while ref_clk is high can leave a 0.1 ns low pulse on clk_out.
+     - medium
+     - In ``obuf`` a path opens only after the other path's own latch has closed it.
+     - Later: gate bench sweeping the ref_clk to oscillator phase, high and low pulses.
+   * - C3
+     - The model agreement row (20% of the step) accepts a transistor loop gain 1.5 times the
+       model's, which puts the real bandwidth above 2 MHz while the model reports 1.5 MHz.
+     - medium
+     - Not built yet. The model bench will fit the loop gain to both step responses and a
+       project row will require the two to agree within 20%.
+     - Later: loop bench.
+   * - C4
+     - Ramps at N = 12 and 16 can start near band centres while N = 14 starts half a step
+       away. With K_VCO at 0.64 of nominal and vdda at 1.71 V, vctrl can reach 0.57 V.
+     - medium
+     - Not built yet. Ramps will run at every N and from half a band step either side of the
+       search voltage, with the budget redone at both supply limits.
+     - Later: model bench.
+   * - C5
+     - It was undefined whether out_en also gates the bypass clock, so a failed calibration
+       could leave a user of bypass with no clock.
+     - medium
+     - out_en gates only the oscillator path, and bypass passes ref_clk whatever out_en is.
+     - Later: gate bench after reset, during recalibration and with cal_fail set.
+   * - C6
+     - kv was missing from the writes that restart the sequence, so a kv write in lock keeps
+       the old gain trim.
+     - medium
+     - Not built yet. A kv write will drop out_en and restart from precharge, and the new
+       code applies only once the output is gated.
+     - Later: logic bench with a kv write in lock.
