@@ -111,3 +111,30 @@ Unsettled pump at the first comparison
    were still moving when the loop closed. vctrl rose by 3 mV in 10 ns with the pump idle, and
    the first up pulse moved vctrl down by 20 mV. The loop runs now start every node of the
    core, except the oscillator and divider, from a settling run at the preset.
+
+Rows not met yet
+----------------
+
+Each row below stays in ``signoff/pending`` with its best figure. An attempt is a design change
+that was simulated against the row.
+
+cal_low, attempt 1
+   With capacitor-only bands, band 0 at vctrl = 0.75 V runs at 651 MHz (125 °C) to 664 MHz
+   (-40 °C) at ff_cold, above the 600 MHz that N = 12 needs inside the calibration window. A
+   wider capacitor span raises the top band step, which is already 12 to 14.5% against the
+   planned 9%. Scaling the starving current with the band was tried and dropped (see Band
+   current units in the ring). The next attempt is a fourth band bit, which keeps the steps at
+   9% over a wider span.
+
+cal_overlap, attempt 1
+   The same band design leaves 1.6 to 2.9% of overlap between adjacent calibration windows at
+   ff_cold and at ss_hot 125 °C, against 3%, because the top steps are 12 to 14.5%. The fourth
+   band bit of the cal_low attempt addresses both rows.
+
+static_phase_mismatch, attempt 1
+   The pump bench gives 57 ps at tt without mismatch, but 183.6 ps in one of 20 mismatch
+   samples (two samples exceed 150 ps). The worst case is vctrl = 1.2 V with icp = 0, where the
+   up current exceeds the down current by 12.5% without mismatch and by up to 16% with it, so
+   the pulse width that balances the charge moves. The next attempt is a longer cascode on the
+   up side, which holds its output resistance near the top of the control range, and larger
+   unit devices for matching.
