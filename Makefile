@@ -35,10 +35,13 @@ pending:
 times: setup
 	@$(PYTHON) tools/bench_times.py build/signoff/pll
 
-# PNGs in doc/plots from the last runs at tt
+# PNGs in doc/plots from the last whole run
+RUNS := build/signoff/pll/spec
 plots: setup
-	$(PYTHON) tools/plot_tuning.py build/signoff/pll.sim.vco/spec/vco/tt_temp_-40/tuning.csv doc/plots/tuning_tt.png
-	$(PYTHON) tools/plot_lock.py build/signoff/pll.sim.loop/spec/loop/tt/lock.csv doc/plots/lock_tt.png
+	$(PYTHON) tools/plot_tuning.py $(RUNS)/vco/tt_temp_-40/tuning.csv doc/plots/tuning_tt.png "Tuning curves at tt, -40 C, kv = 10 (schematic, vco bench)"
+	$(PYTHON) tools/plot_tuning.py $(RUNS)/vco/ss_hot_temp_125/tuning.csv doc/plots/tuning_ss_hot.png "Tuning curves at ss_hot, 125 C, kv = 10 (schematic, vco bench)"
+	$(PYTHON) tools/plot_tuning.py $(RUNS)/vco/ff_cold_temp_-40/tuning.csv doc/plots/tuning_ff_cold.png "Tuning curves at ff_cold, -40 C, kv = 10 (schematic, vco bench)"
+	$(PYTHON) tools/plot_lock.py $(RUNS)/loop/tt/lock.csv doc/plots/lock_tt.png
 
 clean:
 	rm -rf build
