@@ -18,9 +18,9 @@ xcount_outclk fout fin count_n2 vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 
 xcount_outn count_n2 count_y vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; matches the clock device
 
 * swallow flip-flop, swallow = fout and mod_in and p
-xswallow_pen swallow_p1 enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 2x min, stack of three
-xswallow_pf swallow_p2 fout_b swallow_p1 vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; same as the stack
-xswallow_pclk swallow_x fin swallow_p2 vdda sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; hvt, next to x against charge sharing
+xswallow_pen swallow_p1 enable_b vdda vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; 4x min, the stack of three must charge x in half a 1.5 GHz cycle at ss and -40 C
+xswallow_pf swallow_p2 fout_b swallow_p1 vdda sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; same as the stack
+xswallow_pclk swallow_x fin swallow_p2 vdda sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; hvt, next to x against charge sharing, same as the stack
 xswallow_nf swallow_x fout_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, parallel pull-down
 xswallow_nen swallow_x enable_b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, parallel pull-down
 xswallow_pre swallow_y fin vdda vdda sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum hvt, precharges a small node without leaking it

@@ -124,21 +124,31 @@ xmbm2 b2 x1 vssa vssa sky130_fd_pr__nfet_01v8_lvt w=10 l=2 nf=2 ad=2.9 as=2.9 pd
 xcbuf vbuf vssa sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; absorbs the switch transients, dominant pole
 
 * proportional capacitor and its reset gate
-xcprop vctrl vint sky130_fd_pr__cap_mim_m3_1 w=26.78 l=26.78 ; 1.45 pF, bottom plate on vint
-xmrb1n rst1 rst vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; local drive keeps the load on rst small
-xmrb1p rst1 rst vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrb2n rsn rst1 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; drives about 0.3 pF of reset gates
-xmrb2p rsn rst1 vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmrb3n rstb1 rstb vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same chain for the complement
-xmrb3p rstb1 rstb vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmrb4n rsp rstb1 vssa vssa sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; drives the reset gates
-xmrb4p rsp rstb1 vdda vdda sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xmrstn vctrl rsn vint vssa sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 nf=16 ad=23.2 as=23.2 pd=169.28 ps=169.28 ; wide, settles C_prop within the reset pulse
-xmrstp vctrl rsp vint vdda sky130_fd_pr__pfet_01v8 w=112 l=0.15 nf=16 ad=32.48 as=32.48 pd=233.28 ps=233.28 ; standard pmos, its junction leakage offsets the nmos one
-xmdcn vctrl rsp vctrl vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 ; half-size dummy, takes back the channel charge
-xmdin vint rsp vint vssa sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=11.6 as=11.6 pd=84.64 ps=84.64 ; half-size dummy
-xmdcp vctrl rsn vctrl vdda sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64 ; half-size dummy
-xmdip vint rsn vint vdda sky130_fd_pr__pfet_01v8 w=56 l=0.15 nf=8 ad=16.24 as=16.24 pd=116.64 ps=116.64 ; half-size dummy
+xcprop vctrl vint sky130_fd_pr__cap_mim_m3_1 w=21.25 l=21.25 ; 0.92 pF, with 0.54 pF of parasitics on vctrl gives 12.5 kohm at tt, bottom plate on vint
+
+* reset drivers
+* The pass gate delays rst by about one inverter, as nocg delays rstb, so that rsn and rsp
+* switch together. A skew between them lets the dummies miss the channel charge.
+xmrbdn rstd vdda rst vssa sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 ; always-on pass gate, sized to match the rstb inverter in nocg
+xmrbdp rstd vssa rst vdda sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 ; always-on pass gate
+xmrb1n rst1 rstd vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; fanout 5 into the final stage
+xmrb1p rst1 rstd vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmrb2n rsn rst1 vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 ; about 0.5 pF of reset gates, fast edges leave more of the pulse for settling
+xmrb2p rsn rst1 vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+xmrb3n rstb1 rstb vssa vssa sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; same chain for the complement
+xmrb3p rstb1 rstb vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmrb4n rsp rstb1 vssa vssa sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64 ; same as the rsn driver
+xmrb4p rsp rstb1 vdda vdda sky130_fd_pr__pfet_01v8 w=64 l=0.15 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
+
+* reset gate and its dummies
+* The gate is at its weakest between 0.9 and 1.05 V, where both devices have little overdrive.
+* Its size settles C_prop to 1% within the reset pulse at ss_hot over vctrl = 0.6 to 1.2 V.
+xmrstn vctrl rsn vint vssa sky130_fd_pr__nfet_01v8_lvt w=120 l=0.15 nf=24 ad=34.8 as=34.8 pd=253.92 ps=253.92 ; lvt, carries the reset below 0.9 V
+xmrstp vctrl rsp vint vdda sky130_fd_pr__pfet_01v8 w=168 l=0.15 nf=24 ad=48.72 as=48.72 pd=349.92 ps=349.92 ; carries it above 1 V, 1.4 times the nmos so that the junction leakage cancels
+xmdcn vctrl rsp vctrl vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96 ; half-size dummy, takes back the channel charge
+xmdcp vctrl rsn vctrl vdda sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=12 ad=24.36 as=24.36 pd=174.96 ps=174.96 ; half-size dummy
+xmdin vint rsp vint vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96 ; half-size dummy, keeps vint's charge across the reset
+xmdip vint rsn vint vdda sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=12 ad=24.36 as=24.36 pd=174.96 ps=174.96 ; half-size dummy
 
 * wire loads
 cw_up up vssa 5f
@@ -149,6 +159,7 @@ cw_rst rst vssa 5f
 cw_rstb rstb vssa 5f
 cw_rst1 rst1 vssa 1f
 cw_rstb1 rstb1 vssa 1f
+cw_rstd rstd vssa 1f
 cw_rsn rsn vssa 5f
 cw_rsp rsp vssa 5f
 cw_icp0 icp0 vssa 2f

@@ -53,8 +53,8 @@ xmm7p vp s7b t7 vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.5
 * T-switch to vctrl, middle held at vint while off
 xmamcn vp pre_en mc vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; outer switch, sized with the ladder for 2 us settling
 xmamcp vp enb mc vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
-xmbmcn mc pre_en vctrl vssa sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; inner switch, sees vint on both sides while off
-xmbmcp mc enb vctrl vdda sky130_fd_pr__pfet_01v8 w=24 l=0.15 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmbmcn mc pre_en vctrl vssa sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; inner switch, sees vint on both sides while off, small because vctrl carries only C_prop and its parasitics
+xmbmcp mc enb vctrl vdda sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xmcmcn hold enb mc vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; connects the follower while off
 xmcmcp hold pre_en mc vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
