@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup unit loop test pending times plots clean
+.PHONY: setup unit loop model logic test pending times plots decks clean
 
 # Python environment for the benches and tests
 setup: $(VENV)/.ready
@@ -22,6 +22,18 @@ unit: setup
 # Closed loop on transistors at the typical corner
 loop: setup
 	signoff sim signoff/pll.toml loop --corner tt
+
+# Model bench (characterisation, calibration, loop figures and ramps) at the typical corner
+model: setup
+	signoff sim signoff/pll.toml model --corner tt
+
+# Controller and model logic bench
+logic: setup
+	signoff sim signoff/pll.toml logic
+
+# Plain decks of the vco and pump benches, generated from the benches' own deck code
+decks: setup
+	$(PYTHON) tools/write_decks.py
 
 # Everything CI runs
 test: unit
@@ -41,7 +53,7 @@ plots: setup
 	$(PYTHON) tools/plot_tuning.py $(RUNS)/vco/tt_temp_-40/tuning.csv doc/plots/tuning_tt.png "Tuning curves at tt, -40 C, kv = 10 (schematic, vco bench)"
 	$(PYTHON) tools/plot_tuning.py $(RUNS)/vco/ss_hot_temp_125/tuning.csv doc/plots/tuning_ss_hot.png "Tuning curves at ss_hot, 125 C, kv = 10 (schematic, vco bench)"
 	$(PYTHON) tools/plot_tuning.py $(RUNS)/vco/ff_cold_temp_-40/tuning.csv doc/plots/tuning_ff_cold.png "Tuning curves at ff_cold, -40 C, kv = 10 (schematic, vco bench)"
-	$(PYTHON) tools/plot_lock.py $(RUNS)/loop/tt/lock.csv doc/plots/lock_tt.png
+	$(PYTHON) tools/plot_lock.py $(RUNS)/loop/tt/lock.csv doc/plots/lock_tt.png "Lock from a 1.25 ns lag, N = 16, tt, schematic (loop bench)"
 
 clean:
 	rm -rf build

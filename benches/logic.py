@@ -118,7 +118,13 @@ def verilator(folder, top, files, name):
     command = ["verilator", "--binary", "--timing", "-j", "1", "-Wno-fatal", "--top-module", top,
                "-Mdir", str(objects), "-o", name] + [str(path) for path in files]
     run(command, folder, f"{name}_build")
-    return objects / name
+    binary = folder / name
+    if not (objects / name).is_file():
+        raise BenchError(f"Verilator left no {name} in {objects}")
+    shutil.copy2(objects / name, binary)
+    # The object folder holds precompiled headers that no run reads again
+    shutil.rmtree(objects)
+    return binary
 
 
 def main():

@@ -16,7 +16,7 @@ import measure  # noqa: E402
 import modelrun  # noqa: E402
 import spicerun  # noqa: E402
 
-WORKERS = 2
+WORKERS = 3
 DIVIDES = range(12, 17)
 TEMP_ENDS = (-40.0, 125.0)
 RAMP_S = 20e-3

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading and by calculation from the
 kit's model files, without simulation. A second reading of the plan and the specification
-added cases C1 to C6. Each finding is listed with the case that showed it, its severity, the
-answer in the design and the test or run that covers it. "Exists" names a bench that runs in
-CI today; "later" names one that is not built yet and stands in ``signoff/pending``.
+added cases C1 to C6, and a review of the first whole loop on transistors added L1 to L5.
+Each finding is listed with the case that showed it, its severity, the answer in the design and
+the test or run that covers it. "Exists" names a bench that runs in CI today; "later" names one
+that is not built yet and stands in ``signoff/pending``.
 
 Findings of the first review
 ----------------------------
@@ -27,8 +28,9 @@ Findings of the first review
      - The pump's unit current comes from a switched-capacitor reference in ``bias``
        (I_u = V_ref·C_ref·f_ref, C_ref a MIM replica of C_prop's unit), so I_CP·R_eq is a
        capacitor ratio and a tap ratio. Codes span 11.4 to 31.4 µA, nominal icp = 3.
-     - Exists: pump bench prints the pump current at every corner. Later: model bench with
-       I_CP and R_eq measured at each corner, bandwidth rows.
+     - Exists: the model bench measures I_CP per code, C_prop, C_par and C_int on the
+       transistor blocks at each corner (tools/characterise.py), trims icp at every N and
+       judges bandwidth_low, bandwidth_high and phase_margin there.
    * - R2
      - Flicker noise of nfet_01v8 starving devices alone gives about 15 ps of jitter at tt.
      - high
@@ -44,14 +46,16 @@ Findings of the first review
      - Bands are sized against the calibration window. The vco bench prints f_cal_low_mhz,
        f_cal_high_mhz and cal_overlap_pct, and the project rows cal_low, cal_high and
        cal_overlap hold them at every corner and both temperature ends (see C1).
-     - Exists: vco bench. Later: model bench calibrating at every N and corner.
+     - Exists: vco bench; the model bench calibrates from reset at every N and corner with
+       the controller and counts a cal_fail as a lock loss.
    * - R4
      - With rst ending 0.3 ns before the lock point, a feedback lead of more than 0.3 ns puts
        down charge inside the reset and loses the proportional path.
      - medium
      - ``nocg`` delays ref_pfd by about 2.0 ns and ends rst 1.0 ns or more before it at every
        corner. C_prop is 1.45 pF for the shorter hold. The loop bench steps by a 1.25 ns lag.
-     - Exists: loop bench at every corner. Later: lead step at tt as a make target.
+     - Exists: loop bench at every corner (lock_step, lock_corners); the model carries rst
+       and ref_pfd timing measured at the corner. Later: lead step at tt as a make target.
    * - R5
      - An NMOS-input unity-gain amplifier stops tracking below about 0.8 V at ff -40 °C, so the
        idle nodes of the pump dump charge and add 150 to 300 ps of static phase error.
@@ -78,7 +82,10 @@ Findings of the first review
      - medium
      - Any count difference is loss of lock, writes to N, band, icp and cint_sel restart from
        precharge, and the idle C_int segment is held at vint inside ``cint``.
-     - Later: logic bench and model ramp.
+     - Exists: the lock detector flags any count difference in a 64-cycle window; the logic
+       bench writes N, band, icp, kv and cint_sel in lock and checks the restart with the
+       output gated, and ramps with vctrl clamped until lock is lost; the model bench ramps
+       temperature at every N.
    * - R9
      - out_en and bypass change 0.2 to 1.0 ns after a ref_clk edge, at any point of the
        oscillator cycle, so clk_out can show a runt.
@@ -122,26 +129,77 @@ Cases of the second reading
      - The model agreement row (20% of the step) accepts a transistor loop gain 1.5 times the
        model's, which puts the real bandwidth above 2 MHz while the model reports 1.5 MHz.
      - medium
-     - Not built yet. The model bench will fit the loop gain to both step responses and a
-       project row will require the two to agree within 20%.
-     - Later: loop bench.
+     - The loop bench fits the loop gain (equation-error least squares, tools/stepfit.py) to
+       the transistors' and the model's responses to the same step, and the project row
+       loop_gain_agreement requires the two within 20%, beside model_agreement.
+     - Exists: loop bench at every corner; unit tests of the fit in tests/test_stepfit.py.
    * - C4
      - Ramps at N = 12 and 16 can start near band centres while N = 14 starts half a step
        away. With K_VCO at 0.64 of nominal and vdda at 1.71 V, vctrl can reach 0.57 V.
      - medium
-     - Not built yet. Ramps will run at every N and from half a band step either side of the
-       search voltage, with the budget redone at both supply limits.
-     - Later: model bench.
+     - Ramps run at every N, from each temperature end, at the nominal oscillator and at half
+       a band step either side of the search voltage; the corners hold both supply ends.
+     - Exists: model bench (ramp_band_changes, ramp_lock_losses, ramp_control_margin).
    * - C5
      - It was undefined whether out_en also gates the bypass clock, so a failed calibration
        could leave a user of bypass with no clock.
      - medium
      - out_en gates only the oscillator path, and bypass passes ref_clk whatever out_en is.
-     - Later: gate bench after reset, during recalibration and with cal_fail set.
+     - Exists: logic bench, bypass after reset, during recalibration and with cal_fail set
+       (ref_clk on clk_out each time, model obuf). Later: gate bench on transistors.
    * - C6
      - kv was missing from the writes that restart the sequence, so a kv write in lock keeps
        the old gain trim.
      - medium
-     - Not built yet. A kv write will drop out_en and restart from precharge, and the new
-       code applies only once the output is gated.
-     - Later: logic bench with a kv write in lock.
+     - A kv or cint_sel write drops out_en and restarts from precharge; the register block
+       passes the new code to the analog only while out_en is low.
+     - Exists: logic bench with kv and cint_sel written in lock.
+
+Review of the first whole loop
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Answer in the design
+     - Covered by
+   * - L1
+     - At a fixed band and vctrl the oscillator at ff_cold runs 2.08 times as fast as at
+       ss_hot, three quarters of it from the resistor and MIM corners, so band 0 at 0.75 V
+       stays above 600 MHz at ff_cold and the top band steps leave 1.67% of window overlap.
+     - high
+     - Not answered yet in the product: three attempts are recorded in doc/failures.rst, the
+       third (a current-fed ring on a switched-capacitor reference) on scratch decks only.
+       The 3-bit band is kept.
+     - Exists: vco bench rows cal_low, cal_high, cal_overlap at both temperature ends of every
+       corner; model bench calibrating at every N (pending at ff_cold).
+   * - L2
+     - The first loop's proportional path acted as about 0.62 of the plan's, which the review
+       put down to about 0.9 pF on vctrl.
+     - high
+     - Measured: 415 fF on vctrl at tt, and a reset that left up to 13.7% of the C_prop
+       voltage. The reset gate now settles (0.74% at tt), C_prop is sized against the
+       measured C_par, and the model carries C_par and C_prop measured at the corner.
+     - Exists: model bench bandwidth and phase-margin rows at every corner and N; loop bench
+       loop_gain_agreement.
+   * - L3
+     - No bench divided at N = 12 to 15 or at calibration frequencies.
+     - medium
+     - Divider bench at every N at 0.5 and 1.5 GHz; the swallow stage was widened after it
+       miscounted at ss_hot, -40 °C.
+     - Exists: divider_count at every corner and temperature end; cal_fmax in the model bench.
+   * - L4
+     - Static phase error of 183.6 ps in 2 of 20 mismatch samples at tt.
+     - high
+     - Not answered in this round; the pump is matched and drawn next.
+     - Exists: pump bench with 20 samples (static_phase_mismatch).
+   * - L5
+     - The loop bench passed its 45-minute time-out at ff_cold in a whole run.
+     - high
+     - The loop bench takes its codes from the controller's rules on parallel oscillator runs,
+       settles the core before the fast blocks start, and runs 60 reference cycles.
+     - Exists: CI prints each bench's wall time.

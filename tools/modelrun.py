@@ -51,6 +51,8 @@ def compile_top(folder, top, root):
         tail = "\n".join(log.read_text(errors="replace").splitlines()[-15:])
         raise ModelError(f"Verilator build of {top} failed (exit {result.returncode}):\n{tail}")
     shutil.copy2(executable, folder / top)
+    # The object folder holds about 150 MB of precompiled headers that no run reads again
+    shutil.rmtree(objects)
     return folder / top
 
 

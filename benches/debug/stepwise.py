@@ -98,9 +98,12 @@ def main():
         arguments += [f"--dir={run}", f"--netlist={netlist}"]
         try:
             levels = [ROOT / "circuits/divider.spice"] if "divider" in transistor else []
-            start = ({"xcore.ph0": 0, "xcore.ph1": 1.8} if "oscillator" in transistor
-                     else {"xcore.xvco.x": 1, "xcore.xvco.y": 0})
-            errors = loop.main(arguments, core=core, levels=levels, start_nodes=start)
+            settings = {"core": core, "levels": levels, "no_model": True}
+            if "oscillator" not in transistor:
+                # Preset the stand-in oscillator from its own tuning line
+                vctrl = float(oscillator["v0"]) + (loop.TARGET - float(oscillator["f0"])) / float(oscillator["kvco"])
+                settings.update(start_nodes={"xcore.xvco.x": 1, "xcore.xvco.y": 0}, preset=(4, vctrl))
+            errors = loop.main(arguments, **settings)
         except (measure.MeasurementError, spicerun.SimulationError, SystemExit) as error:
             print(f"step {step}: failed: {error}", flush=True)
             continue

@@ -7,46 +7,123 @@ a reference period, so R_eq = 1/(C_prop·f_ref). The pump's unit current comes f
 switched-capacitor reference (I_u = V_ref·C_ref·f_ref), so I_CP·R_eq is a capacitor ratio and a
 tap ratio, and the loop dynamics rest on the crystal rather than on a resistor's corner.
 
-Every block is a hand-written SPICE subcircuit on the PDK's devices in `circuits/`, one block a
-file. The start-up sequencer, register block and real-number model are not built yet
-(`signoff/pending` lists them).
+The analog core is a set of hand-written SPICE subcircuits on the PDK's devices in `circuits/`,
+one block a file. A controller on ref_clk (`rtl/`, synthesisable SystemVerilog) holds the APB
+registers, brings the loop from reset to lock by itself and watches the lock. A real-number
+SystemVerilog model of every analog block (`model/`) takes its parameters from the transistor
+blocks at each corner and runs with the controller for calibration, temperature ramps and step
+responses.
 
 ```
+              APB (pclk = ref_clk)
+                     │
+        ┌────────────▼──────────────────────────────────────────────────┐
+        │ pll_ctrl: registers, sequencer, fb_clk counter, lock detector │◄──────────────┐
+        └────────────┬──────────────────────────────────────────────────┘               │
+                     │ pd, pre_en, pre_sel, cp_en, band, icp, kv, cint_sel,              │
+                     │ div_p, div_ext, out_en, bypass                                    │
+                     ▼                                                                   │
  ref_clk ─► nocg ──ref_pfd──► pfd ─up/dn─► pump ──vctrl──► vccs ─vbp/vbn─► ring ─► obuf ─► clk_out
              │ rst, phi1/2     ▲            │ C_prop            ▲            band      │
              ├─► bias (SC I_u) │            │ (reset switch)    │ kv                  │ clk_vco
              └─► pump          │            vint ─► cint        │                     ▼
-                               └──────────── fb_clk ◄──────────────── divider (4 × dmc23 + divctl)
- vset ─► vctrl, vint (precharge and trim voltages)
+                               └─────────── fb_clk ◄──────────────── divider (4 × dmc23 + divctl)
+ vset ─► vctrl, vint (precharge and calibration voltages)
 ```
+
+## Start-up and operation
+
+After reset the controller holds the core in power-down only while enable (CTRL[0]) is low; it is
+set at reset, so the sequence below starts by itself. Times are in reference cycles (20 ns).
+
+| State (STATUS[19:16]) | Name | Length | What happens |
+|---|---|---|---|
+| 0, 1 | reset, off | until enabled | pd high, output gated |
+| 2 | precharge | 256 | vset drives vctrl and vint to 0.90 V |
+| 3, 4 | band settle, band count | 32 + 512 a band | bands tried from 0 upward at 0.90 V; fb_clk edges counted against the target of 512 |
+| 5, 6 | low settle, low count | 256 + 512 | chosen band at vctrl = 0.75 V |
+| 7, 8 | high settle, high count | 256 + 512 | chosen band at vctrl = 1.05 V |
+| 9 | hold | 256 | back to 0.90 V; icp is trimmed from the two counts |
+| 10 | close | 1 | vset released |
+| 11 | acquire | 64-cycle windows | pump enabled; four windows in a row with exactly 64 fb_clk edges give lock |
+| 12 | locked | 64-cycle windows | out_en set; any window with a different count is loss of lock |
+| 13 | gate | 1 | out_en dropped before anything else moves, then back to precharge |
+| 14 | cal_fail | until a restart | the target lies outside the chosen band's 0.75 to 1.05 V window; output stays gated |
+
+The search stops at the first band whose count at 0.90 V reaches the target and steps back one
+band when the band below is nearer. The trim picks the largest icp with
+(2·icp + 7)·(count_high - count_low) ≤ 2·TRIM_TARGET (614), which holds I_CP·K_VCO/N near its
+design value. With the model's typical parameters, reset to lock takes about
+2305 + 544·(bands tried) + 64·(lock windows) reference cycles, 4005 cycles (80 µs) at N = 12 and
+5573 cycles (111 µs) at N = 16 (logic bench, model defaults).
+
+Any accepted write to DIVIDE, BAND, PUMP or ANALOG restarts the sequence from precharge with the
+output gated first. New kv and cint_sel codes and the divide ratio reach the core only while
+out_en is low. out_en gates only the oscillator path; bypass (CTRL[1]) passes ref_clk to clk_out
+whatever the controller's state, including during calibration and with cal_fail set.
+
+## Registers
+
+APB3 on ref_clk, pready always high, byte addresses. The first access can start two cycles after
+rst_n rises. A write to a read-only or unmapped address, or of N outside 12 to 16, is refused
+with pslverr and changes nothing.
+
+| Address | Name | Bits | Reset | Meaning |
+|---|---|---|---|---|
+| 0x00 | CTRL | [0] enable, [1] bypass | 0x1 | enable runs the sequence; bypass selects ref_clk on clk_out |
+| 0x04 | DIVIDE | [4:0] N | 16 | 12 to 16 |
+| 0x08 | BAND | [2:0] band, [8] override | 0x000 | override skips the search and uses band |
+| 0x0C | PUMP | [2:0] icp, [8] override | 0x000 | override skips the trim and uses icp; I_CP = (4 + icp)·I_u |
+| 0x10 | ANALOG | [0] cint_sel, [5:4] kv | 0x20 | cint_sel adds the 12 pF segment to C_int; kv sets the vccs gain |
+| 0x14 | STATUS | [0] lock, [1] cal_fail, [2] calibrating, [6:4] band, [10:8] icp, [19:16] state | read only | band and icp in use |
+| 0x18 | COUNTS | [11:0] count at 0.75 V, [27:16] count at 1.05 V | read only | last calibration counts over 512 cycles |
 
 ## Results
 
-All figures come from the schematic (no layout is drawn yet) and were made by one whole
-`signoff run signoff/pll.toml` of commit ffe5432 on 2026-12-21 (the CI command
-`make test` on a clean clone), except where the run is named. Limits are the specification's; the
-rows of the model, noise, spur, logic and flow are not built yet and stand in `signoff/pending`.
+All figures are on the schematic (no layout is drawn yet). Limits are the specification's;
+project rows are marked. The runs are single benches at one corner, `signoff sim
+signoff/pll.toml BENCH --corner C`, of the commit that added this table, except where another run
+is named. The rows of the noise, spur and flow benches are not built yet and stand in
+`signoff/pending` with every row not met.
 
-| Row | Figure | Limit | Bench and corners | Status |
+| Row | Figure (worst, where) | Limit | Bench and run | Status |
 |---|---|---|---|---|
-| range_low | 535.1 MHz at ff_cold -40 °C (worst) | 600 MHz or less | vco, 3 corners at -40 and 125 °C | met |
-| range_high | 906.6 MHz at ss_hot 125 °C (worst) | 800 MHz or more | vco | met |
-| band_overlap | 9.76% at ff_cold 125 °C | 3% or more | vco | met |
-| cal_low (project) | 661.9 MHz at ff_cold -40 °C | 600 MHz or less | vco | pending |
-| cal_high (project) | 855.3 MHz at ss_hot -40 °C | 800 MHz or more | vco | met |
-| cal_overlap (project) | 1.67% at ff_cold 125 °C | 3% or more | vco | pending |
-| static_phase | 57.0 ps at tt (21.5 at ss_hot, 40.1 at ff_cold) | 150 ps or less | pump, 3 corners | met |
-| static_phase_mismatch | 183.6 ps, 2 of 20 samples above 150 ps | 150 ps or less | pump, 20 samples at tt | pending |
-| lock_step | 1251 ps at tt (1248.6 at ss_hot, 1258.4 at ff_cold) | 1000 ps or more | loop, 3 corners | met |
-| lock_typical | 1.85 ps | 150 ps or less | loop, tt | met |
-| lock_corners | 18.1 ps at ss_hot (10.8 at ff_cold) | 150 ps or less | loop, 3 corners | met |
+| range_low | 536.1 MHz, ff_cold -40 °C | 600 MHz or less | vco, lead.vco_* | met |
+| range_high | 906.5 MHz, ss_hot 125 °C | 800 MHz or more | vco | met |
+| band_overlap | 9.75%, ff_cold 125 °C | 3% or more | vco | met |
+| cal_low (project) | 661.8 MHz, ff_cold -40 °C (464.4 at tt, 340.1 at ss_hot) | 600 MHz or less | vco | pending |
+| cal_high (project) | 855.3 MHz, ss_hot -40 °C | 800 MHz or more | vco | met |
+| cal_overlap (project) | 1.67%, ff_cold 125 °C (2.92% ss_hot, 3.59% tt) | 3% or more | vco | pending |
+| divider_count (project) | 0 at every corner and both temperature ends | 0 | divider, lead.divider_* | met |
+| static_phase | 44.2 ps at ff_cold (30.6 tt, 35.1 ss_hot) | 150 ps or less | pump, lead.pump_* | met |
+| static_phase_mismatch | 163.4 ps in sample 12, 1 of 20 samples above 150 ps | 150 ps or less | pump, 20 samples at tt, lead.pump_tt | pending |
+| lock_step | 1231.8 ps at ss_hot (1255.2 tt, 1269.8 ff_cold) | 1000 ps or more | loop, lead.loop_* | met |
+| lock_typical | 55.8 ps | 150 ps or less | loop, tt | met |
+| lock_corners | 55.8 ps at tt (34.4 ss_hot, 28.8 ff_cold) | 150 ps or less | loop | met |
 | lock_count | 0 at every corner | 0 | loop | met |
 | lock_correction | 1 at every corner | 1 | loop | met |
-| power | 2.18 mW at tt, 800 MHz | 14 mW or less | loop, tt | met |
+| power | 2.24 mW at tt, 800 MHz (1.89 ss_hot, 2.71 ff_cold) | 14 mW or less | loop, tt | met |
+| model_agreement | 15.9% at ff_cold (10.6 tt, 8.5 ss_hot) | 20% or less | loop | met |
+| loop_gain_agreement (project) | 19.4% at tt (3.5 ss_hot, 15.7 ff_cold) | 20% or less | loop | met |
+| bandwidth_low | 1.46 MHz at ss_hot (1.48 tt, 1.65 ff_cold) | 1 MHz or more | model, lead.model_* | met |
+| bandwidth_high | 2.00 MHz at ff_cold, N = 14, icp 0 (1.71 tt, 1.58 ss_hot) | 2 MHz or less | model | met |
+| phase_margin | 68.5° at ss_hot (68.9 tt, 70.5 ff_cold) | 50° or more | model | met |
+| ramp_band_changes | 0 at every corner | 0 | model | met |
+| ramp_lock_losses | 6 at ff_cold (N = 12 and 13 set cal_fail), 0 at tt and ss_hot | 0 | model | pending |
+| ramp_control_margin | 98 mV at ss_hot (185 tt, 156 ff_cold) | 0 mV or more | model | met |
+| cal_fmax (project) | 946.3 MHz at ff_cold (890.3 tt, 842.7 ss_hot) | 1250 MHz or less | model | met |
+| logic_failures | 0 | 0 | logic, lead.logic2 | met |
+| logic_unknown_outputs | 0 | 0 | logic | met |
+| logic_unreachable_flagged | 1 | 1 | logic | met |
 
-The oscillator gain at kv = 10 is 659 MHz/V at tt -40 °C, 558 at tt 125 °C, 420 to 530 at ss_hot
-and 746 to 818 at ff_cold (vco bench, kvco_mhz_per_v). In the loop bench the band search picked
-band 4 at tt (vctrl 0.917 V), band 7 at ss_hot (0.894 V) and band 0 at ff_cold (0.911 V).
+bandwidth_high at ff_cold is 1.9955 MHz, met with almost no margin: K_VCO there is 876 MHz/V
+at N = 14 and icp 0 is the lowest pump code. The transistor loop's fitted gain at ff_cold is 14%
+below the model's (loop_gain_agreement), so the model figure is the higher of the two.
+
+The loop bench locks from the controller's own codes: band 4 and icp 1 at tt, band 7 and icp 4
+at ss_hot, band 0 and icp 0 at ff_cold. Its wall time was 16.9 min at tt, 15.1 min at ss_hot and
+20.2 min at ff_cold (25.2, 22.5 and 29.8 min of CPU) with other benches running beside it. The
+model bench took 11.7 min at tt, 10.9 at ss_hot and 11.7 at ff_cold (25.5, 23.5 and 22.7 min of CPU).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_tt.png)
@@ -58,10 +135,10 @@ folders of the last whole run.
 
 | Block | Design | Supply current (tt) |
 |---|---|---|
-| nocg | Inverter chain from ref_clk: rst 0.16 to 0.62 ns, ref_pfd 2.2 ns, phi1 and phi2 non-overlapping | 23 µA |
+| nocg | Inverter chain from ref_clk: rst 0.17 to 0.60 ns, ref_pfd 2.2 ns, phi1 and phi2 non-overlapping | 23 µA |
 | bias | Switched-capacitor reference I_u = V_ref·C_ref·f_ref (2.87 µA, C_ref 0.1 pF MIM), resistor-based 10 µA for the amplifier and the oscillator base | 32 µA |
 | pfd | Nine-gate NOR three-state detector with a delayed reset and skewed output drivers | 21 µA |
-| pump | Cascode pump, I_CP = (4 + icp)·I_u, complementary-input unity-gain amplifier, C_prop 1.45 pF and its reset gate | 126 µA |
+| pump | Cascode pump, I_CP = (4 + icp)·I_u, complementary-input unity-gain amplifier, C_prop 0.916 pF and its reset gate (n 120 µm, p 168 µm, with dummies) | 167 µA |
 | cint | 36 pF MIM, 12 pF segment held at vint by a follower while off | 4.7 µA |
 | vset | res_high_po ladder and T-switches for 0.75, 0.90 and 1.05 V | 3.6 µA |
 | vccs | Degenerated nfet_01v8_lvt input, kv bits on the degeneration, base current | 263 µA |
@@ -69,16 +146,27 @@ folders of the last whole run.
 | obuf | Phase receivers, synchronised glitch-free gate and bypass select, clk_out driver | 338 µA |
 | dmc23 | TSPC 2/3 cell, hvt PMOS on dynamic nodes | 81 µA for four cells |
 | divctl | Range extension for N = 12 to 16 and the fb_clk latch | included above |
+| pll_ctrl | Registers, sequencer, fb_clk Gray counter and crossing, lock detector | 843 sky130_fd_sc_hd cells, 180 flip-flops (Yosys and abc, not the OpenROAD flow) |
 
-The currents are from the block benches of the design runs (pump bench at tt, vco bench at
-808 MHz, divider at 800 MHz), schematic. The whole core draws 2.18 mW at 800 MHz in the loop bench.
+The currents are from the block benches (pump bench at tt, vco bench at 808 MHz, divider at
+800 MHz), schematic.
+
+## Model
+
+Each analog block has a model in `model/` written as its equations: the detector's delays,
+the pump's up and down currents for each icp code with the leakage of vctrl and vint, the
+switched-capacitor filter as charges moved by rst between C_prop, the parasitic capacitance on
+vctrl and C_int, vset's levels and resistance, the oscillator's frequency as a function of vctrl,
+band, kv and temperature, and the divider. `tools/characterise.py` measures every parameter on the
+transistor blocks at the corner (through signoff's header and netlist) and at both temperature
+ends where the oscillator needs them, so no committed parameter file feeds a corner bench.
 
 ## Set-up and use
 
-You need the machine's tools on PATH: ngspice 45, `signoff` and the sky130A PDK under `$PDK_ROOT`.
-`signoff` is the project's sign-off command and is not part of this repository. Only a run that
-ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is listed in
-`signoff/pending`.
+You need the machine's tools on PATH: ngspice 45, Verilator 5, Icarus Verilog, Yosys, `signoff`
+and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off command and is not part
+of this repository. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is listed in `signoff/pending`.
 
 Run the closed loop at the typical corner and print its figures (this also creates the Python
 environment in `build/venv`):
@@ -98,8 +186,11 @@ as CI does:
 | Folder | Contents |
 |---|---|
 | `circuits/` | One subcircuit a block; `divider.spice` and `pll_core.spice` only instantiate blocks |
-| `benches/` | Command benches `vco.py`, `pump.py` and `loop.py`; `debug/` holds the behavioural stand-ins |
-| `tools/` | Measurement code, ngspice runner and plot scripts |
-| `tests/` | Unit tests of the measurement code and their input files in `tests/cases/` |
-| `signoff/` | `pll.toml`, the locked `pll.limits.toml` and `pending` |
+| `rtl/` | Controller: `pll_ctrl` (top), registers, sequencer, fb_clk counter, Gray-code crossing, lock detector, reset synchroniser |
+| `model/` | Real-number model of each analog block, the core `pll_model` and the top `pll` with the controller |
+| `tb/` | Logic testbenches (Verilator and Icarus) and the model harnesses |
+| `benches/` | Command benches (`vco`, `pump`, `loop`, `model`, `divider`, `logic`) and their plain decks; `debug/` holds the behavioural stand-ins |
+| `tools/` | Measurement code, ngspice and model runners, characterisation, loop figures and plot scripts |
+| `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
+| `signoff/` | `pll.toml`, the locked limits and `pending` |
 | `doc/` | Design review, failure notes and plots |
