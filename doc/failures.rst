@@ -226,6 +226,12 @@ Pedestal of the reset gate at ff_cold
    preset and the model's frequency offset include the pedestal. The pedestal itself is the
    pump's, and stands in ``signoff/pending`` under the reference spur.
 
+Pump samples starved in a whole run
+   In the first whole run with every bench but the loop at a lower priority, two of the 20
+   mismatch samples of the pump bench started beside the three loop runs, got almost no
+   processor time and passed their 15-minute time-out, so static_phase_mismatch had no value.
+   The pump bench's time-out is now 40 minutes, which covers the loop runs' 20 minutes.
+
 Rows not met yet
 ----------------
 
