@@ -150,57 +150,4 @@ xmdcp vctrl rsn vctrl vdda sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=12 ad=24.36 as
 xmdin vint rsp vint vssa sky130_fd_pr__nfet_01v8_lvt w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=126.96 ps=126.96 ; half-size dummy, keeps vint's charge across the reset
 xmdip vint rsn vint vdda sky130_fd_pr__pfet_01v8 w=84 l=0.15 nf=12 ad=24.36 as=24.36 pd=174.96 ps=174.96 ; half-size dummy
 
-* wire loads
-cw_up up vssa 5f
-cw_upb upb vssa 5f
-cw_dn dn vssa 5f
-cw_dnb dnb vssa 5f
-cw_rst rst vssa 5f
-cw_rstb rstb vssa 5f
-cw_rst1 rst1 vssa 1f
-cw_rstb1 rstb1 vssa 1f
-cw_rstd rstd vssa 1f
-cw_rsn rsn vssa 5f
-cw_rsp rsp vssa 5f
-cw_icp0 icp0 vssa 2f
-cw_icp1 icp1 vssa 2f
-cw_icp2 icp2 vssa 2f
-cw_ib_cp ib_cp vssa 5f
-cw_ib_ugb ib_ugb vssa 5f
-cw_vctrl vctrl vssa 10f
-cw_vint vint vssa 10f
-cw_nbu nbu vssa 2f
-cw_vbnc vbnc vssa 5f
-cw_vbpc vbpc vssa 5f
-cw_rp1 rp1 vssa 1f
-cw_cp1 cp1 vssa 1f
-cw_vbn vbn vssa 5f
-cw_rn1 rn1 vssa 1f
-cw_icp0b icp0b vssa 1f
-cw_icp1b icp1b vssa 1f
-cw_icp2b icp2b vssa 1f
-cw_xup xup vssa 3f
-cw_xdn xdn vssa 3f
-cw_vbuf vbuf vssa 5f
-cw_ptail ptail vssa 2f
-cw_ntail ntail vssa 2f
-cw_a1 a1 vssa 2f
-cw_a2 a2 vssa 2f
-cw_b1 b1 vssa 2f
-cw_b2 b2 vssa 2f
-cw_x1 x1 vssa 2f
-cw_psf psf vssa 1f
-cw_nsf nsf vssa 1f
-cw_psb0 psb0 vssa 1f
-cw_nsb0 nsb0 vssa 1f
-cw_gpb0 gpb0 vssa 2f
-cw_gnb0 gnb0 vssa 2f
-cw_psb1 psb1 vssa 1f
-cw_nsb1 nsb1 vssa 1f
-cw_gpb1 gpb1 vssa 2f
-cw_gnb1 gnb1 vssa 2f
-cw_psb2 psb2 vssa 1f
-cw_nsb2 nsb2 vssa 1f
-cw_gpb2 gpb2 vssa 2f
-cw_gnb2 gnb2 vssa 2f
 .ends pump
