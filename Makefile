@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup unit loop model logic test pending times plots decks clean
+.PHONY: setup unit loop model logic test pending times plots decks clean layout layout-plot
 
 # Python environment for the benches and tests
 setup: $(VENV)/.ready
@@ -54,6 +54,16 @@ plots: setup
 	$(PYTHON) tools/plot_tuning.py $(RUNS)/vco/ss_hot_temp_125/tuning.csv doc/plots/tuning_ss_hot.png "Tuning curves at ss_hot, 125 C, kv = 10 (schematic, vco bench)"
 	$(PYTHON) tools/plot_tuning.py $(RUNS)/vco/ff_cold_temp_-40/tuning.csv doc/plots/tuning_ff_cold.png "Tuning curves at ff_cold, -40 C, kv = 10 (schematic, vco bench)"
 	$(PYTHON) tools/plot_lock.py $(RUNS)/loop/tt/lock.csv doc/plots/lock_tt.png "Lock from a 1.25 ns lag, N = 16, tt, schematic (loop bench)"
+
+# Pump layout from the Magic script, and its picture
+PYTHON_EXE ?= /opt/eda/bin/python3
+layout:
+	rm -f build/layout/pump.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/pump.tcl < /dev/null
+	test -s build/layout/pump.gds
+
+layout-plot:
+	$(PYTHON_EXE) tools/plot_layout.py build/layout/pump.gds doc/plots/pump_layout.png
 
 clean:
 	rm -rf build
