@@ -36,15 +36,23 @@ decks: setup
 	$(PYTHON) tools/write_decks.py
 
 # Everything CI runs
-test: unit
-	signoff run signoff/pll.toml; status=$$?; \
-	$(MAKE) --no-print-directory pending times; exit $$status
+# The pump's run is short and goes beside the loop's, its log printed when both are done
+test: unit layout
+	mkdir -p build
+	signoff run signoff/pump.toml > build/pump_signoff.log 2>&1 & pump_job=$$!; \
+	signoff run signoff/pll.toml; pll=$$?; \
+	wait $$pump_job; pump=$$?; \
+	cat build/pump_signoff.log; \
+	$(MAKE) --no-print-directory pending times; \
+	echo "signoff/pump.toml exit $$pump, signoff/pll.toml exit $$pll"; \
+	[ $$pump -eq 0 ] && [ $$pll -eq 0 ]
 
 pending:
 	@echo "Pending items (signoff/pending):"
 	@cat signoff/pending
 
 times: setup
+	@$(PYTHON) tools/bench_times.py build/signoff/pump
 	@$(PYTHON) tools/bench_times.py build/signoff/pll
 
 # PNGs in doc/plots from the last whole run

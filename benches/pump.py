@@ -18,7 +18,10 @@ VCTRL_LEVELS = (0.6, 0.9, 1.2)
 ICP_CODES = (0, 7)
 PHASE_STEP = 150e-12
 PHASES = (-3 * PHASE_STEP, -PHASE_STEP, PHASE_STEP, 3 * PHASE_STEP)
-BIAS_CYCLES = 100
+# The bias currents come from bench sources, so the operating point starts every bias node at
+# its level and a few cycles settle the switching nodes
+BIAS_CYCLES = 24
+IB_CP_DRIFT = 0.1e-3
 PRESET_CYCLES = 2
 RELAX_CYCLES = 4
 CODE_CYCLES = 6
@@ -28,7 +31,6 @@ WINDOW_OFFSET = 12e-9
 GRID_STEP = 20e-12
 GRID_WINDOWS = ((0.0, 1.0e-9), (1.7e-9, 3.7e-9))
 BLOCKS = {
-    "bias": "pd phi1 phi2 ib_cp ib_ugb ib_vccs",
     "nocg": "ref_clk ref_pfd rst rstb phi1 phi2",
     "pfd": "ref_pfd fb_clk en up upb dn dnb",
     "pump": "up upb dn dnb rst rstb icp0 icp1 icp2 ib_cp ib_ugb vctrl vint",
@@ -36,6 +38,13 @@ BLOCKS = {
     "vset": "pre_en pre_sel0 pre_sel1 vctrl vint",
     "vccs": "vctrl kv0 kv1 ib_vccs pd vbp vbn",
 }
+# Bias currents at the bias cell's design values: the unit current is 7/22 of vdda on
+# C_ref = 100 fF at the reference rate, the amplifier and vccs currents are 10 uA each
+IB_CP_PER_VOLT = 7 / 22 * 100e-15 / PERIOD
+IB_FIXED = {"ib_ugb": 10e-6, "ib_vccs": 10e-6}
+BIAS_RESISTANCE = 200e6
+BIAS_CAPACITANCE = 20e-15
+PHASE_LOAD = 20e-15
 STATIC_LEVELS = {"pd": 0, "en": 1, "pre_en": 0, "pre_sel0": 0, "pre_sel1": 0,
                  "cint_sel": 0, "kv0": 0, "kv1": 1}
 
@@ -105,15 +114,16 @@ def feedback_edges(segments, total, skew):
 
 
 def timing_grid(segments):
-    """Breakpoints every GRID_STEP over the active parts of each measured cycle.
+    """Breakpoints every GRID_STEP over the active parts of each settling and measured cycle.
 
     The edges of ref_pfd, fb_clk and the pump pulses come nanoseconds after the last source
-    breakpoint, where ngspice would take steps of 100 ps or more and blur the phase.
+    breakpoint, where ngspice would take steps of 100 ps or more and blur the phase. Coarse steps
+    in the settling cycle leave an error on vint that the measured cycle carries.
     """
     points = [(0.0, 0.0)]
     value = 0.0
     for segment in segments:
-        for cycle in range(segment[3] + SETTLE_CYCLES, segment[3] + SETTLE_CYCLES + MEASURE_CYCLES + 1):
+        for cycle in range(segment[3], segment[3] + SETTLE_CYCLES + MEASURE_CYCLES):
             for begin, end in GRID_WINDOWS:
                 start = cycle * PERIOD + begin
                 for step in range(int(round((end - begin) / GRID_STEP)) + 1):
@@ -145,6 +155,15 @@ def deck(header, netlist, vdd, segments, total, skew, folder):
         lines.append(step_source(f"vc_icp{bit}", f"c_icp{bit}", changes))
         lines.append(f"rc_icp{bit} c_icp{bit} icp{bit} 1k")
 
+    lines.append("* bias currents with the output resistance and capacitance of the bias cell")
+    for node, current in (("ib_cp", IB_CP_PER_VOLT * vdd), *IB_FIXED.items()):
+        lines.append(f"i_{node} {node} 0 {current:.6g}")
+        lines.append(f"r_{node} {node} 0 {BIAS_RESISTANCE:g}")
+        lines.append(f"c_{node} {node} 0 {BIAS_CAPACITANCE:g}")
+    lines.append("* switch gates of the bias cell on the nocg phases")
+    for node in ("phi1", "phi2"):
+        lines.append(f"c_{node} {node} 0 {PHASE_LOAD:g}")
+
     lines.append("* control voltage and the vint preset")
     changes = [(0.0, segments[0][0])]
     changes += [(preset_start(s), s[0]) for p, s in zip(segments, segments[1:]) if s[:2] != p[:2]]
@@ -169,13 +188,13 @@ def deck(header, netlist, vdd, segments, total, skew, folder):
         lines.append(f"vdd_{block} vdd_{block} 0 {vdd}")
         lines.append(f"x{block} vdd_{block} vssa {pins} {block}")
 
-    start = (BIAS_CYCLES - 1) * PERIOD
+    start = (BIAS_CYCLES - 2) * PERIOD
     lines += [".control", "set num_threads=1", "option method=trap",
               f"tran 10p {total * PERIOD:.6e} {start:.6e} 200p",
               "let charge = integ(i(vctl))",
               *[f"let supply_{block} = -i(vdd_{block})" for block in BLOCKS],
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {folder / 'pump.dat'} v(ref_pfd) v(fb_clk) charge "
+              f"wrdata {folder / 'pump.dat'} v(ref_pfd) v(fb_clk) v(ib_cp) charge "
               + " ".join(f"supply_{block}" for block in BLOCKS),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -224,10 +243,19 @@ def main():
     progress(f"{len(segments)} segments, {total} reference cycles")
     spicerun.run(deck(header, netlist, vdd, segments, total, -skew, folder), folder, "pump")
     supplies = [f"supply_{block}" for block in BLOCKS]
-    data = measure.read_wrdata(folder / "pump.dat", ["v(ref_pfd)", "v(fb_clk)", "charge", *supplies])
+    data = measure.read_wrdata(folder / "pump.dat", ["v(ref_pfd)", "v(fb_clk)", "v(ib_cp)", "charge", *supplies])
     time = data["time"]
     reference = measure.crossings(time, data["v(ref_pfd)"], half, "rise")
     feedback = measure.crossings(time, data["v(fb_clk)"], half, "rise")
+
+    # Check that the bias had settled, on two cycles of equal phase up to the first measurement
+    cycles = [BIAS_CYCLES - 1, BIAS_CYCLES + SETTLE_CYCLES]
+    levels = [measure.average(time, data["v(ib_cp)"], cycle * PERIOD, (cycle + 1) * PERIOD) for cycle in cycles]
+    drift = levels[1] - levels[0]
+    progress(f"ib_cp moved {drift * 1e3:+.3f} mV over the {cycles[1] - cycles[0]} cycles up to the first measurement")
+    if abs(drift) > IB_CP_DRIFT:
+        raise measure.MeasurementError(f"ib_cp moved {drift * 1e3:+.3f} mV up to the first measurement, "
+                                       f"more than {IB_CP_DRIFT * 1e3:g} mV: the bias has not settled")
 
     # Charge per cycle and phase at the detector pins, segment by segment
     results = {}

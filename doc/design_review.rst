@@ -62,20 +62,25 @@ Findings of the first review
      - medium
      - The pump's amplifier has complementary inputs and tracks 0.45 to 1.35 V at 1.71 V and
        both temperature ends.
-     - Exists: pump bench at vctrl 0.6, 0.9 and 1.2 V, icp 0 and 7, with 20 mismatch samples.
+     - Exists: pump bench at vctrl 0.6, 0.9 and 1.2 V, icp 0 and 7, with 20 mismatch samples,
+       and the pump cell bench of signoff/pump.toml (pump_static_phase), both on the extracted
+       pump at every corner.
    * - R6
      - Benches share no results, so a deck of detector, pump and filter alone cannot give the
        reference spur, which needs K_VCO.
      - medium
      - The spur bench is a command bench that measures K_VCO on vccs and ring itself.
-     - Later: spur bench.
+     - Exists: spur bench, which finds the lock point by the controller's rules on oscillator
+       runs and prints kvco_mhz_per_v (project row kvco) beside spur_dbc (reference_spur), on
+       the extracted pump at every corner.
    * - R7
      - Leakage on vctrl and vint is held on C_prop for most of the period. 3 nA breaks -35 dBc,
        and junction leakage grows about 1.5e4 times from 25 to 125 °C.
      - medium
      - Net leakage budget of 0.5 nA at 125 °C. The off switches of ``vset`` and ``cint`` have
        a follower of vint on their far side, so they see vint on both sides.
-     - Later: spur bench at ss_hot printing leakage_na.
+     - Exists: spur bench printing leakage_na at every corner (project row leakage, 0.5 nA),
+       with vctrl and vint held at the lock voltage, the pump idle and the reset open.
    * - R8
      - Loss of lock at two counts in 64 misses real unlocks, a change of N keeps the old band
        and icp, and setting cint_sel can step vint.
@@ -195,8 +200,13 @@ Review of the first whole loop
    * - L4
      - Static phase error of 183.6 ps in 2 of 20 mismatch samples at tt.
      - high
-     - Not answered in this round; the pump is matched and drawn next.
-     - Exists: pump bench with 20 samples (static_phase_mismatch).
+     - Unit sources of 100 µm² (20/5 µm) and sinks of 16 µm², switched legs that keep
+       running and are steered to the output or to vbuf, wider amplifier pairs, and in the
+       layout no switching line or xdn beside the up switch node (xup). A replica loop was
+       not used, because output resistance accounts for about 1 ps (doc/failures.rst).
+     - Exists: pump bench with 20 samples (static_phase_mismatch) and at every corner
+       (static_phase) on the extracted pump, and pump_static_phase on the drawn pump alone in
+       signoff/pump.toml.
    * - L5
      - The loop bench passed its 45-minute time-out at ff_cold in a whole run.
      - high

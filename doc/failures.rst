@@ -1,7 +1,8 @@
 Design failures
 ===============
 
-Each note gives what was seen, its cause and the fix. All were found on the schematic in
+Each note gives what was seen, its cause and the fix. Notes on the pump's layout and those that
+name the extracted pump were found on the extracted layout, all others on the schematic, in
 ngspice.
 
 Oscillator
@@ -78,6 +79,51 @@ Junction leakage of the reset switch
 Code changes disturb the reference
    Switching the icp legs dumps gate charge onto ib_cp, which takes about 10 cycles to recover
    at 2.86 µA. The pump bench changes the code once and waits 6 cycles.
+
+Static phase error of the first pump (review item L4)
+   The first pump gave 30.6 ps at tt without mismatch and 163 to 184 ps in sample 12 of the 20
+   mismatch samples (vctrl = 1.2 V, icp = 0). With an ideal bias the up and down currents held
+   in DC differ by only 0.2 to 0.4% between vctrl = 0.6 and 1.35 V, so output resistance was
+   not the cause of the 12 to 15% slope mismatch at 1.2 V. That came from the switching of the
+   down switch, whose overdrive is small near the top of the range. Ten DC mismatch draws gave
+   3.3% sigma between the up and down currents, from 16 µm² PMOS and 4 µm² NMOS units, and
+   4.1 mV sigma of amplifier offset, which shifts every idle switch node.
+
+100 µm² PMOS units with gate switching
+   With the unit sources at W/L = 20/5 µm and the legs still switched at the unit gates, the
+   extra gate capacitance pulled ib_cp far off at each code change, and icp = 7 read 0.4 to
+   15 µA of down current instead of 31 µA. Switching the legs at their cascode gates left the
+   idle units in triode, and turning a leg on kicked ib_cp and vbn through their gate
+   capacitance (35.6 µA down against 30.6 µA up 12 cycles after the change). The switched legs
+   now run at all times, and two switches per leg and side steer the current to the output node
+   or into vbuf.
+
+Wider down switch
+   Doubling the down switches to W = 4 µm moved the static phase error at vctrl = 0.9 V and
+   icp = 0 from -33 to -72 ps, from the larger switch charge. They stay at W = 2 µm.
+
+Amplifier offset
+   Doubling the width of the amplifier's input pairs to 20 µm took the offset from 4.1 to 2.9 mV
+   sigma for 9 fF more on vctrl. Four times the area gave 2.2 mV for 21 fF and was not taken.
+
+No replica loop
+   A replica loop that sets the sink current equal to the source current at the live vctrl
+   corrects only the DC mismatch from output resistance, about 1 ps at the 410 ps overlap
+   with the cascoded 100 µm² units. The larger terms are the switch-node charge and the
+   detector's timing, which such a loop does not see, so the pump has none. The detector's
+   overlap is kept as well: with 1.3% sigma of DC current mismatch it contributes about 5 ps.
+
+Switching lines beside the up switch node
+   The first layout of the redesigned pump gave -205 ps at tt in the pump bench and 178 ps in
+   the pump cell bench, against 51 ps on the schematic, and the loop bench settled to -171 ps.
+   Runs of the extracted netlist with single groups of its capacitors removed traced it to xup:
+   without the 3.1 fF from xup to the dn gate line and the 9.6 fF from xup to xdn the error fell
+   to 56 ps, while the 27 fF to the supplies, the vbuf wiring and a four times larger buffer
+   capacitor changed nothing. Each edge of dn moved the charge coupled into xup to whichever
+   output xup was steered to. The channel router had put xup's track last among the down-going
+   tracks, next to the first gate track of the row below (dn). Tracks are now ordered so that
+   the supply tracks meet between the two groups, and xup and xdn get 2 µm gaps, which leaves
+   0.6 fF to dn and 2.6 fF to xdn.
 
 Bias
 ----
@@ -226,6 +272,166 @@ Pedestal of the reset gate at ff_cold
    preset and the model's frequency offset include the pedestal. The pedestal itself is the
    pump's, and stands in ``signoff/pending`` under the reference spur.
 
+Pump layout
+-----------
+
+Generator cells placed 0.265 µm off
+   The first build stopped at its own placement check, with xmat1 0.265 µm low and to the left.
+   magic::gencell puts the corner of a cell's FIXED_BBOX, which is the centre line of the guard
+   ring, at the box, while the selected instance reports the outer well edge. Every MOSFET is now
+   placed by its ring corner, and the script still compares the instance centre with the place
+   asked for and stops on a difference.
+
+Metal1 overlap of via1 on the stripes
+   Magic's full rules reported 4604 via.5a errors (extracted layout, build/signoff/pump/drc).
+   The generator's source and drain stripes are 0.23 µm of metal1, narrower than the 0.26 µm via1,
+   so the metal1 passed the via by 0.03 µm on only part of each edge. The guard ring's top side
+   and the gate contacts had the same fault. A metal1 patch now extends 0.03 µm past every via1
+   along the shape it sits on.
+
+Metal1 area of the unused gate contacts
+   534 met1.6 errors (Magic) and 178 m1.6 errors (KLayout). The generator puts a 0.29 by 0.23 µm
+   metal1 pad on each bottom gate contact, 0.067 µm², under the 0.083 µm² minimum, and only the
+   top contacts were covered by the gate bar. The bar is now drawn over the bottom contacts too.
+
+Source stubs against the gate via in small devices
+   96 met2.2 errors (Magic) in the 0.42 µm devices. The metal2 stubs started at the stripe centre
+   and came within 0.11 µm of the gate's via1 pad above. The stripe vias now sit at the lower end
+   of each stripe, which also shortens the parallel vctrl and vint stubs of the reset gate.
+
+C_prop too close to the first track
+   capm.11 (Magic, 1.34 µm) and capm.2b (KLayout, 1.2 µm) failed between the MIM's bottom plate
+   and the first metal3 track, 1.0 µm away. The channel margin went from 1.2 to 1.6 µm.
+
+vctrl to vint coupling
+   The first clean layout of the earlier schematic (8/2 µm units) had 140 fF of wiring
+   capacitance between vctrl and vint (extracted layout, signoff pex in build/signoff/pump),
+   which adds to C_prop. Moving the stripe vias to the stripe ends brought it to 113 fF, and the
+   layout of the redesigned schematic has 114 fF. About 44 fF of it lies between the interleaved
+   stripes of the reset gate's fingers and 40 fF comes from Magic's extraction of the MIM cell
+   itself (a lone xcprop generator cell), so the routing adds about 30 fF. The total wiring
+   capacitance on vctrl is 226 fF.
+
+Spur bench
+----------
+
+Leakage read while the bias was still ringing
+   The first leakage run started from the steady nodes of the search run only (peak to peak
+   below 5 mV over a period). The switched-capacitor nodes of the bias were left to the
+   operating point, the servo was kicked at time zero and rang over some 30 cycles (gate_filt
+   moved from 811 to 1024 mV and back), and the vctrl source read -25 to +122 pA a cycle
+   against a settled -0.3 pA at tt (scratch run of 40 cycles). Every run after the search now
+   starts from the search run's last sample of every node, taken exactly on a period boundary,
+   so the clocked nodes start in phase. At tt the leakage was then steady within 0.1 pA from
+   the first cycle.
+
+Ripple lost at the default reltol
+   At reltol = 1e-3 the lock run read a fundamental of 145 uV and a drift of +1 uV a cycle.
+   The tolerance on 0.9 V is about 1 mV, more than the ripple itself. With reltol = 1e-4 it
+   read 258 uV and +13.1 uV, at 1e-5 265 uV and +14.4 uV, and a 20 ps step limit at the default
+   reltol gave 255 uV. The lock runs now use reltol = 1e-4 (30 s each at tt).
+
+Zero-charge phase of the held vctrl
+   The search run holds vctrl through 10 ohm, so the source takes the reset glitch and the pump
+   pulses that a free vctrl would carry. Its zero lay 10 to 40 ps from the phase at which a free
+   lock run stops drifting (2198 against 2206 to 2235 ps at tt, depending on reltol and the step
+   limit). Because a residual charge of 1 fC a cycle leaves 0.7 mV on C_prop for most of the
+   period, the fundamental moved from 46 to 250 uV across 80 ps. The zero is now placed by the
+   drift of two lock runs 40 ps either side of the search's zero, and a third lock run is made
+   there. The fundamental is interpolated to zero drift between the third run and the nearest
+   run of opposite drift.
+
+Fit of the fundamental with a straight line
+   A least-squares fit of offset, line, sine and cosine read a held step 0.16% low, because the
+   line also takes up the harmonics of a periodic waveform over a whole number of cycles. The
+   drift is now taken from the means of whole cycles, which a periodic waveform leaves equal.
+
+Search charge read across the edge of the time-step grid
+   With the 20 ps grid on the measured cycles only, each charge window began in a cycle of
+   200 ps steps and ended on the grid. At ff_cold the windows read +3.7 to +5.3 fC a cycle at
+   every phase from -150 to +150 ps while the cycles between them read -1.9 to +0.5 fC, so the
+   zero was extrapolated to -4 ns and every lock run that followed was far from lock (spur
+   -37 dBc, meaningless). A scratch run with the grid on every cycle of the search read -1.06
+   and +0.78 fC at -150 and 0 ps, with equal pairs. The grid now covers every cycle from the
+   first window on, and the searched phases span -450 to +200 ps to leave room for the reset
+   pedestal, which is largest at ff_cold (zero at -124 ps there, run c_ff_cold2).
+
+Idle pump still settling in the leakage run
+   Started from the search run's last state at ss_hot, the vctrl current read -162 to -129 pA
+   over cycles 3 to 7, and a 50-cycle scratch run of the same deck reached -17 pA, against
+   -14 pA steady in an earlier run whose search ended at another phase. Once the pulses stop,
+   ib_cp and vbuf drift over some 300 ns, and the subthreshold current of the off up switch
+   follows the drop across its on twin. The leakage run now settles for 35 cycles at 200 ps
+   steps (37 s for 50 cycles at ss_hot) before its 5 measured cycles.
+
+Bench time on the extracted pump
+   The notes above were found with the schematic pump. Once the drawn pump replaced it, a corner
+   took 7.4 to 8.0 min of ngspice CPU (runs c_tt_final, c_tt_final2, c_ss_hot_final) against 4.7
+   to 5.4 min on the schematic, mostly in the 111-cycle search run. The lock runs were cut from
+   4 + 8 to 3 + 6 cycles and the leakage settling from 45 to 35 cycles, which still leaves the
+   bench above the 6 min aimed at.
+
+Pump benches
+------------
+
+Net charge scatter at the default reltol
+   In the pump cell bench (benches/pump_cell.py) at reltol = 1e-3, runs that differed only in
+   their phase list or maximum step gave net charges 0.05 fC apart, which is 5 ps of phase error
+   at icp = 0. The holding sources carry the reset gate's channel charge, tens of fC each way,
+   and the step error of that exchange does not cancel. The bench now runs at reltol = 1e-4,
+   where the same changes move the zero by 1.5 ps or less (schematic pump, tt; the trial runs
+   were not kept). The loop-level pump bench has the same scatter: at reltol = 1e-4 its tt
+   figures moved by up to 6.5 ps (v12_icp0 from 5.7 to 12.2 ps, v06_icp0 from -29.0 to
+   -23.7 ps).
+
+Plain ngspice runs differ from signoff's
+   The same deck gave 1 ps different zeros run by hand and under signoff. Signoff's ngspice
+   runs in compatibility mode hs a, which moves the amplifier's operating point by a few
+   millivolts. A development run outside signoff needs a .spiceinit with
+   ``set ngbehavior=hsa`` in its run folder to reproduce signoff's figures.
+
+Ungridded settling cycle in the loop-level pump bench
+   The time-step grid covered each measured cycle and the cycle after it, so the settling cycle
+   of the first phase of every case had coarse steps. In a trial schedule with two phases a case,
+   the first case after the bias start and after the code change (vctrl = 0.6 V) moved by 11 ps
+   at tt (v06_icp0 -40.7 ps against -29.0 ps, schematic pump). The coarse steps left an error
+   on vint, which the reset returned through vctrl in the measured cycle. The grid now covers
+   the settling and measured cycles of each phase, which moves v06_icp0 and v09_icp0 by 2 to
+   3 ps on the drawn pump at tt, where their zeros lie between -450 and -150 ps.
+
+Two phases a case in the loop-level pump bench
+   Measuring only at -150 and +150 ps halved the segments and matched the four-phase schedule
+   within 0.9 ps on the schematic pump at reltol = 1e-4. On the drawn pump most zeros lie
+   beyond -150 ps and the net charge bends sharply between the two phases, so the extrapolated
+   zeros were 4 to 18 ps off against a four-phase run of the same length (extracted pump, tt;
+   the trial runs were not kept). The bench keeps its four phases.
+
+Short recovery after the vint preset
+   With 1 preset and 2 relax cycles the loop-level pump bench put v09_icp0 at -54 ps against
+   -35 ps (reltol = 1e-4). The reset joins the 36 pF of C_int to vctrl for only 0.4 ns a cycle,
+   so vint recovers from the preset over several cycles and the held source carries that charge.
+   The bench keeps its 2 preset and 4 relax cycles.
+
+ib_cp still settling in the loop-level pump bench
+   With the drawn pump, ib_cp starts near 1.24 V while the bias cell's servo starts up, and
+   then slews down at the bias current. After the bench's 100 cycles it was still 7 mV above
+   its final 0.627 V at tt and 20 mV above 0.661 V at ss_hot (extracted pump, 150-cycle runs
+   of the bench's own deck), so the icp = 0 cases were measured with a pump current 20 to 50%
+   off. On the schematic pump it had settled by cycle 60. Waiting 160 cycles settled it (after
+   140 cycles ss_hot still moved 0.104 mV between two cycles of equal phase), but a run then took
+   about 9 min of CPU, and 23 runs a whole run did not fit in the hour. An initial condition on
+   ib_cp with 40 cycles left the bias cell's servo moving 4 to 11 mV. The bench now feeds the
+   pump's bias pins from sources at the bias cell's design currents, as the pump cell bench
+   does, with 24 settling cycles and the same 0.1 mV check (about 4.7 min of CPU at tt). With
+   the bias cell in the bench (160 cycles, run lead.pump_tt2, extracted pump) the cases read
+   4.2, 9.5, -36.2, -18.0, 56.5 and -14.3 ps, against -1.8, 10.0, -31.4, -16.3, 10.4 and
+   -4.4 ps from the sources (run lead.pump_tt3), so the bias cell's own ripple and slow servo
+   move the case after the step to vctrl = 1.2 V by 46 ps. The spur bench keeps the bias cell,
+   because its ripple on ib_cp at the reference rate is part of the spur.
+
+Whole run
+---------
+
 Pump samples starved in a whole run
    In the first whole run with every bench but the loop at a lower priority, two of the 20
    mismatch samples of the pump bench started beside the three loop runs, got almost no
@@ -291,3 +497,15 @@ model_agreement and loop_gain_agreement at ff_cold
    transistor pump's first kick carries about 9% less charge than I_up times the pulse width
    and settles over about 2 ns, which the model does not carry yet (``signoff/pending``,
    model_kick).
+
+loop_gain_agreement on the drawn pump
+   With the schematic pump the loop gains fitted to the model's and the transistors' step
+   responses differed by 19.4% at tt. On the drawn pump the extraction adds 114 fF from vctrl to
+   vint, which the reset treats as part of C_prop (1.03 pF in the model's characterisation), and
+   raises C_par from 545 to 628 fF, so the loop's damping fell and it settles more slowly. The
+   transistors' fitted gain is 0.0998 against the model's 0.1200 and the difference is 20.24%
+   at tt (run lead.loop_tt2), while model_agreement is 10.0% and lock_typical 100.9 ps in the
+   same run. The model still lacks the first kick's charge deficit (model_kick in
+   ``signoff/pending``). Drawing C_prop smaller by the coupling would restore the damping, but
+   bandwidth_high at ff_cold had almost no margin with the old total, so it was left for a run
+   of the model bench at every corner.

@@ -52,6 +52,33 @@ set supply_trunk_width 2.4
 
 set ports {vdda vssa up upb dn dnb rst rstb icp0 icp1 icp2 ib_cp ib_ugb vctrl vint}
 
+# Quiet nets get wide gaps on their tracks
+# A few fF from xup to the dn gate line or to xdn moved the static phase error by 150 ps,
+# because each pulse edge then puts its charge on whichever output xup is steered to.
+set quiet {xup xdn}
+set quiet_gap 2.0
+
+# Order a channel's tracks so that the supplies meet between the down and up groups
+proc order_tracks {nets direction} {
+    global supplies quiet
+    set power {}
+    set calm {}
+    set other {}
+    foreach net $nets {
+        if {[lsearch $supplies $net] >= 0} {
+            lappend power $net
+        } elseif {[lsearch $quiet $net] >= 0} {
+            lappend calm $net
+        } else {
+            lappend other $net
+        }
+    }
+    if {$direction eq "down"} {
+        return [concat $other $calm $power]
+    }
+    return [concat $power $other]
+}
+
 # Give each net its track and trunk width
 proc wire_width {net kind} {
     global supplies
@@ -386,10 +413,12 @@ for {set channel 0} {$channel <= $row_count} {incr channel} {
     if {$channel < $row_count} {set up [channel_nets $rows $channel up]}
     set y [expr {$y - $channel_margin}]
     foreach direction {down up} {
-        foreach net [set $direction] {
+        foreach net [order_tracks [set $direction] $direction] {
             set width [wire_width $net track]
+            set extra [expr {[lsearch $quiet $net] < 0 ? 0.0 : $quiet_gap - $track_gap}]
+            set y [expr {$y - $extra}]
             set track($channel,$direction,$net) [g [expr {$y - $width / 2.0}]]
-            set y [expr {$y - $width - $track_gap}]
+            set y [expr {$y - $width - $track_gap - $extra}]
         }
     }
     set next_track_top $y

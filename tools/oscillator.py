@@ -8,7 +8,7 @@ import measure
 import spicerun
 
 SKIP = 20e-9
-CYCLES = 20
+CYCLES = 12
 STEPS_PER_CYCLE = 50
 LEAST_STEPS = 45
 FIRST_GUESS = 800e6

@@ -1,0 +1,340 @@
+#!/usr/bin/env python3
+"""Reference spur bench of the detector, pump and filter in lock."""
+
+import resource
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import loop  # noqa: E402
+import measure  # noqa: E402
+import oscillator  # noqa: E402
+import pump  # noqa: E402
+import ripple  # noqa: E402
+import spicerun  # noqa: E402
+
+F_REF = loop.F_REF
+PERIOD = loop.PERIOD
+EDGE = 100e-12
+GAIN_STEP = 0.02
+WORKERS = 2
+
+# Run lengths in reference cycles
+BIAS_CYCLES = 100
+SEARCH_SETTLE = 1
+LOCK_SETTLE = 3
+LOCK_CYCLES = 6
+# The idle pump settles over some 30 to 40 cycles at ss_hot, because ib_cp and vbuf drift once the
+# pulses stop, and the leakage through the off up switch follows the drop across its twin.
+LEAK_SETTLE = 35
+LEAK_CYCLES = 5
+
+SEARCH_PHASES = (-450e-12, -200e-12, -50e-12, 50e-12, 200e-12)
+LOCK_OFFSETS = (-40e-12, 40e-12)
+WINDOW_OFFSET = 12e-9
+GRID_STEP = 20e-12
+GRID_SPAN = 2e-9
+
+BLOCKS = {
+    "bias": "pd phi1 phi2 ib_cp ib_ugb ib_vccs",
+    "nocg": "ref_clk ref_pfd rst rstb phi1 phi2",
+    "pfd": "ref_pfd fb_clk en up upb dn dnb",
+    "pump": "up upb dn dnb rst rstb icp0 icp1 icp2 ib_cp ib_ugb vctrl vint",
+    "cint": "vint cint_sel",
+    "vset": "pre_en pre_sel0 pre_sel1 vctrl vint",
+    "vccs": "vctrl kv0 kv1 ib_vccs pd vbp vbn",
+}
+STATIC_LEVELS = {"pd": 0, "pre_en": 0, "pre_sel0": 0, "pre_sel1": 0, "cint_sel": 0,
+                 "kv0": oscillator.KV_DEFAULT & 1, "kv1": oscillator.KV_DEFAULT >> 1}
+
+
+def progress(text):
+    print(f"# {text}", flush=True)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def feedback_source(phases, vdd):
+    """pwl() of the feedback source with one falling edge a cycle, phases[cycle] late."""
+    points = [(0.0, vdd)]
+    for cycle, phase in enumerate(phases):
+        fall = cycle * PERIOD + phase
+        if fall <= 0:
+            raise measure.MeasurementError(f"a feedback edge {phase * 1e12:.0f} ps late falls before the first reference edge")
+        rise = fall + PERIOD / 2
+        points += [(fall, vdd), (fall + EDGE, 0.0), (rise, 0.0), (rise + EDGE, vdd)]
+    return pump.pwl(points)
+
+
+def timing_grid(cycles, skew):
+    """Breakpoints every GRID_STEP over the reset and the comparison of the given cycles.
+
+    The edges of ref_pfd and the pump pulses come nanoseconds after the last source
+    breakpoint, where ngspice would take its longest steps and blur the phase.
+    """
+    points = [(0.0, 0.0)]
+    value = 0.0
+    for cycle in cycles:
+        for begin in (cycle * PERIOD, cycle * PERIOD + skew - GRID_SPAN / 4):
+            for step in range(int(round(GRID_SPAN / GRID_STEP)) + 1):
+                value = 1.0 - value
+                points.append((begin + step * GRID_STEP, value))
+    return pump.pwl(points)
+
+
+def deck(env, mode, vlock, icp, phases, save_from, state=None, grid=None, tag=None):
+    """Transient deck of the reference side, detector, pump, filter and vccs input.
+
+    mode is 'search' (vctrl held by a source, its charge recorded), 'lock' (vctrl free) or
+    'leak' (vctrl and vint held, pump idle, reset open).
+    """
+    vdd, folder = env["vdd"], env["dir"]
+    lines = [f"* Spur bench, {mode} run", f".include {env['header']}", f".include {env['netlist']}",
+             pump.CLOCK_BUFFER, f"vdd vdda 0 {vdd}", "vss vssa 0 0"]
+
+    # Reference and feedback clocks through buffers
+    lines.append(f"vrefsrc refsrc 0 pulse({vdd} 0 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})")
+    lines.append("xrefbuf vdda vssa refsrc ref_clk clock_buffer")
+    lines.append("cref ref_clk 0 20f")
+    lines.append(f"vfbsrc fbsrc 0 {feedback_source(phases, vdd)}")
+    lines.append("xfbbuf vdda vssa fbsrc fb_clk clock_buffer")
+    lines.append("cfb fb_clk 0 10f")
+
+    # Static controls through 1 kohm
+    levels = dict(STATIC_LEVELS, en=0 if mode == "leak" else 1)
+    for bit in range(3):
+        levels[f"icp{bit}"] = (icp >> bit) & 1
+    if mode == "leak":
+        levels.update({"rst": 0, "rstb": 1})
+    for name, level in levels.items():
+        lines.append(f"vc_{name} c_{name} 0 {vdd if level else 0}")
+        lines.append(f"rc_{name} c_{name} {name} 1k")
+
+    # Blocks
+    for block, pins in BLOCKS.items():
+        if mode == "leak" and block == "nocg":
+            pins = pins.replace(" rst rstb ", " rst_idle rstb_idle ")
+        lines.append(f"x{block} vdda vssa {pins} {block}")
+
+    # Held nodes
+    if mode in ("search", "leak"):
+        lines += [f"vhold_vctrl hold_vctrl 0 {vlock}", "rhold_vctrl hold_vctrl vctrl 10"]
+    if mode == "leak":
+        lines += [f"vhold_vint hold_vint 0 {vlock}", "rhold_vint hold_vint vint 10"]
+    initial = dict(state or {})
+    initial.update({"vctrl": vlock, "vint": vlock})
+    lines += [f".ic v({node})={value:.9g}" for node, value in initial.items()]
+    if grid:
+        lines += [f"vgrid grid 0 {grid}", "rgrid grid 0 1meg"]
+
+    # Long steps while the bias settles, the grid sets them where the charge is measured
+    # The lock runs need reltol = 1e-4, because at the default the fundamental of a ripple of
+    # a few hundred microvolts on 0.9 V reads 40% low and the drift moves by 30 ps of phase.
+    stop = len(phases) * PERIOD
+    longest = "50p" if mode == "lock" else "200p"
+    accuracy = " reltol=1e-4" if mode == "lock" else ""
+    lines += [".control", "set num_threads=1", f"option method=trap{accuracy}",
+              f"tran 10p {stop:.6e} {save_from:.6e} {longest}", "set wr_singlescale", "set wr_vecnames"]
+    if mode == "search":
+        lines += ["let charge = integ(i(vhold_vctrl))",
+                  f"wrdata {folder / 'search.dat'} v(ref_pfd) v(fb_clk) charge",
+                  "set filetype=ascii", f"write {folder / 'search.raw'}"]
+    elif mode == "lock":
+        lines.append(f"wrdata {folder / (tag + '.dat')} v(ref_pfd) v(fb_clk) v(vctrl) v(vint) v(up) v(dn)")
+    else:
+        lines += ["let leak_vctrl = i(vhold_vctrl)", "let leak_vint = i(vhold_vint)",
+                  f"wrdata {folder / 'leak.dat'} leak_vctrl leak_vint"]
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# Lock point and oscillator gain
+
+def lock_point(env):
+    """Band, pump code and lock vctrl at N = 16 by the controller's rules."""
+    band, icp, vlock, _ = loop.choose_preset(env, WORKERS)
+    return band, icp, vlock
+
+
+def oscillator_gain(env, band, vlock):
+    """Gain in Hz/V of vccs and ring from two points GAIN_STEP either side of vlock."""
+    points = [(band, round(vlock + sign * GAIN_STEP, 4)) for sign in (-1, 1)]
+    found = loop.oscillator_points(env, points, 1, "gain", lambda _, vctrl: loop.TARGET)
+    low, high = (found[point] for point in points)
+    if not high > low:
+        raise measure.MeasurementError(f"the oscillator does not speed up with vctrl: {low:.6g} and {high:.6g} Hz")
+    return (high - low) / (points[1][1] - points[0][1])
+
+
+# Zero-charge phase
+
+def search_schedule(skew):
+    """Feedback phase of every cycle of the search run and its measured cycles."""
+    phases = [skew + SEARCH_PHASES[0]] * BIAS_CYCLES
+    measured = []
+    for phase in SEARCH_PHASES:
+        phases += [skew + phase] * (SEARCH_SETTLE + 1)
+        measured.append((phase, len(phases) - 1))
+    phases.append(phases[-1])
+    return phases, measured
+
+
+def zero_charge_phase(env, vlock, icp, skew):
+    """Feedback phase of zero net charge per cycle, and the settled node voltages."""
+    phases, measured = search_schedule(skew)
+    save_from = (BIAS_CYCLES - 1) * PERIOD
+
+    # Grid every cycle from the first window on, because a window that starts in a cycle of
+    # long steps and ends in one on the grid reads up to 5 fC off
+    grid = timing_grid(range(measured[0][1] - 1, len(phases)), skew)
+    spicerun.run(deck(env, "search", vlock, icp, phases, save_from, grid=grid), env["dir"], "search")
+    data = measure.read_wrdata(env["dir"] / "search.dat", ["v(ref_pfd)", "v(fb_clk)", "charge"])
+    samples = []
+    for phase, cycle in measured:
+        begin = (cycle - 1) * PERIOD + WINDOW_OFFSET
+        end = begin + PERIOD
+        if end > data["time"][-1]:
+            raise measure.MeasurementError("the search run ends before its last window")
+        charge = np.interp(end, data["time"], data["charge"]) - np.interp(begin, data["time"], data["charge"])
+        samples.append(charge)
+        progress(f"feedback {phase * 1e12:+6.0f} ps from the skew: net charge {charge * 1e15:+.4f} fC a cycle")
+    zero, extrapolated = measure.zero_of_samples(SEARCH_PHASES, samples)
+    if extrapolated:
+        progress("the zero lies outside the searched phases, extrapolating")
+
+    # Keep the state at the end, a whole period, to start the next runs from
+    raw = measure.read_ascii_raw(env["dir"] / "search.raw")
+    if abs(raw["time"][-1] - len(phases) * PERIOD) > 1e-12:
+        raise measure.MeasurementError(f"the search run ends at {raw['time'][-1]:.6e} s, not on a period")
+    nets = {net for pins in BLOCKS.values() for net in pins.split()}
+    prefixes = tuple(f"x{block}." for block in BLOCKS) + tuple(nets)
+    controls = set(STATIC_LEVELS) | {"en", "icp0", "icp1", "icp2", "vctrl", "vint"}
+    state = ripple.final_state(raw, prefixes, controls)
+    (env["dir"] / "search.raw").unlink()
+    return skew + zero, state
+
+
+def skew_of_reference(env):
+    """Delay of ref_pfd behind the feedback input, from the short clock-path run."""
+    vdd = env["vdd"]
+    spicerun.run(pump.skew_deck(env["header"], env["netlist"], vdd, env["dir"]), env["dir"], "skew")
+    data = measure.read_wrdata(env["dir"] / "skew.dat", ["v(ref_pfd)", "v(fb_clk)"])
+    reference = measure.crossings(data["time"], data["v(ref_pfd)"], vdd / 2, "rise")
+    feedback = measure.crossings(data["time"], data["v(fb_clk)"], vdd / 2, "rise")
+    return -float(np.mean(measure.phase_errors(reference, feedback)[1:]))
+
+
+# Lock and leakage runs
+
+def lock_ripple(env, vlock, icp, phase, state, name):
+    """Phasor of vctrl at f_ref and its drift a cycle, with the feedback at phase."""
+    total = LOCK_SETTLE + LOCK_CYCLES + 1
+    save_from = (LOCK_SETTLE - 1) * PERIOD
+    spicerun.run(deck(env, "lock", vlock, icp, [phase] * total, save_from, state, tag=name), env["dir"], name)
+    names = ["v(ref_pfd)", "v(fb_clk)", "v(vctrl)", "v(vint)", "v(up)", "v(dn)"]
+    data = measure.read_wrdata(env["dir"] / f"{name}.dat", names)
+    start = LOCK_SETTLE * PERIOD
+    phasor, drift = ripple.fundamental(data["time"], data["v(vctrl)"], F_REF, start, LOCK_CYCLES)
+    inside = data["time"] >= start
+    spread = float(np.ptp(data["v(vctrl)"][inside]))
+    mean = measure.average(data["time"], data["v(vctrl)"], start, start + LOCK_CYCLES * PERIOD)
+    half = env["vdd"] / 2
+    reference = measure.crossings(data["time"], data["v(ref_pfd)"], half, "rise")
+    feedback = measure.crossings(data["time"], data["v(fb_clk)"], half, "rise")
+    errors = measure.phase_errors(reference[reference > start], feedback, PERIOD)
+    progress(f"{name}: feedback {np.mean(errors) * 1e12:+.1f} ps at the detector, vctrl mean {mean:.4f} V, "
+             f"peak to peak {spread * 1e3:.3f} mV, drift {drift * 1e6:+.2f} uV a cycle, "
+             f"fundamental {abs(phasor) * 1e6:.3f} uV")
+    return phasor, drift
+
+
+def leakage(env, vlock, icp, state):
+    """Mean currents into vctrl and vint held at vlock, pump idle and reset open."""
+    total = LEAK_SETTLE + LEAK_CYCLES
+    save_from = (LEAK_SETTLE - 1) * PERIOD
+    spicerun.run(deck(env, "leak", vlock, icp, [PERIOD / 4] * (total + 1), save_from, state), env["dir"], "leak")
+    data = measure.read_wrdata(env["dir"] / "leak.dat", ["leak_vctrl", "leak_vint"])
+    parts = {}
+    for node in ("vctrl", "vint"):
+        cycles = [measure.average(data["time"], data[f"leak_{node}"], cycle * PERIOD, (cycle + 1) * PERIOD)
+                  for cycle in range(LEAK_SETTLE, total)]
+        parts[node] = float(np.mean(cycles))
+        progress(f"leakage onto {node} by cycle: " + " ".join(f"{value * 1e12:+.1f}" for value in cycles) + " pA")
+    return parts
+
+
+def main():
+    env = spicerun.bench_environment()
+    started = time.monotonic()
+    progress(f"spur bench at {env['corner']}, vdd = {env['vdd']} V, run folder {env['dir']}")
+
+    # Find the lock point as the controller would
+    band, icp, vlock = lock_point(env)
+    progress(f"lock point: band {band}, icp {icp}, vctrl {vlock:.4f} V ({cpu_seconds() / 60:.1f} min CPU)")
+
+    # Measure the gain beside the zero-charge search
+    with ThreadPoolExecutor(2) as pool:
+        gain_job = pool.submit(oscillator_gain, env, band, vlock)
+        skew = skew_of_reference(env)
+        progress(f"ref_pfd lags the feedback input by {skew * 1e12:.1f} ps")
+        phase, state = zero_charge_phase(env, vlock, icp, skew)
+        gain = gain_job.result()
+    progress(f"zero net charge with the feedback {phase * 1e12:.1f} ps after the reference, "
+             f"{len(state)} nodes carried to the next runs ({cpu_seconds() / 60:.1f} min CPU)")
+    measure.print_figure("kvco_mhz_per_v", gain / 1e6)
+    rules = loop.controller_parameters()
+    low, high = ripple.gain_range(rules["TRIM_TARGET"], rules["COUNT_CYCLES"], loop.WINDOW, loop.DIVIDE, F_REF)
+    progress(f"the gain trim keeps icp inside 0 to 7 from {low / 1e6:.1f} to {high / 1e6:.1f} MHz/V at N = {loop.DIVIDE}")
+
+    # Place the zero by the drift of lock runs either side of the search's zero
+    # The held vctrl of the search and the free vctrl of a lock run place the zero tens of
+    # picoseconds apart, and a residual charge leaves a step on C_prop for most of the
+    # period. So the zero is placed by the drift of lock runs, and a third run is made there.
+    with ThreadPoolExecutor(2) as pool:
+        jobs = {offset: pool.submit(lock_ripple, env, vlock, icp, phase + offset, state, f"lock{index}")
+                for index, offset in enumerate(LOCK_OFFSETS)}
+        runs = {phase + offset: job.result() for offset, job in jobs.items()}
+    first, second = sorted(runs)
+    _, weight = ripple.phasor_at_zero_drift(runs[first], runs[second])
+    zero = first + weight * (second - first)
+    progress(f"zero drift expected with the feedback {zero * 1e12:.1f} ps after the reference")
+
+    # Run the lock at the zero beside the leakage run
+    with ThreadPoolExecutor(2) as pool:
+        lock_job = pool.submit(lock_ripple, env, vlock, icp, zero, state, "lock2")
+        parts = leakage(env, vlock, icp, state)
+        runs[zero] = lock_job.result()
+
+    # Interpolate with the nearest earlier run of the other sign of drift
+    drift = runs[zero][1]
+    opposite = [other for other in (first, second) if runs[other][1] * drift < 0] or [first, second]
+    other = min(opposite, key=lambda value: abs(value - zero))
+    phasor, weight = ripple.phasor_at_zero_drift(runs[zero], runs[other])
+    if not 0 <= weight <= 1:
+        progress("the zero drift lies outside the runs, extrapolating")
+    amplitude = abs(phasor)
+    progress(f"zero drift with the feedback {(zero + weight * (other - zero)) * 1e12:.1f} ps after the reference; "
+             f"vctrl fundamental at {F_REF / 1e6:.0f} MHz there {amplitude * 1e6:.3f} uV")
+    measure.print_figure("ripple_uv", amplitude * 1e6)
+    measure.print_figure("spur_dbc", ripple.spur_dbc(gain, amplitude, F_REF))
+    measure.print_figure("leakage_vctrl_pa", parts["vctrl"] * 1e12)
+    measure.print_figure("leakage_vint_pa", parts["vint"] * 1e12)
+    measure.print_figure("leakage_na", abs(parts["vctrl"] + parts["vint"]) * 1e9)
+    progress(f"ngspice {cpu_seconds() / 60:.1f} min CPU, {(time.monotonic() - started) / 60:.1f} min wall")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (measure.MeasurementError, spicerun.SimulationError) as error:
+        print(f"# error: {error}", flush=True)
+        sys.exit(1)

@@ -1,0 +1,175 @@
+"""Tests of the ripple, spur and gain trim range."""
+
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
+import measure  # noqa: E402
+import ripple  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+F_REF = 50e6
+
+
+# Fundamental
+
+def test_fundamental_of_a_sine():
+    time = np.linspace(0, 10 / F_REF, 5001)
+    value = 0.9 + 1e-4 * np.sin(2 * math.pi * F_REF * time + 0.3)
+    phasor, drift = ripple.fundamental(time, value, F_REF, 2 / F_REF, 6)
+    assert abs(phasor) == pytest.approx(1e-4, rel=1e-4)
+    assert np.angle(phasor) == pytest.approx(0.3 - math.pi / 2, abs=1e-3)
+    assert abs(drift) < 1e-9
+
+
+def test_fundamental_ignores_a_drift():
+    time = np.linspace(0, 10 / F_REF, 5001)
+    slope = 1e-5 * F_REF
+    value = 0.9 + slope * time + 2e-5 * np.cos(2 * math.pi * F_REF * time)
+    phasor, drift = ripple.fundamental(time, value, F_REF, 1 / F_REF, 8)
+    assert abs(phasor) == pytest.approx(2e-5, rel=1e-3)
+    assert drift == pytest.approx(1e-5, rel=1e-6)
+
+
+def test_fundamental_of_a_held_step():
+    # a step held from 10% to 100% of every period, as piecewise-linear samples
+    period = 1 / F_REF
+    time, value = [], []
+    for cycle in range(12):
+        start = cycle * period
+        time += [start, start + 0.1 * period, start + 0.1 * period + 1e-12, start + period - 1e-12]
+        value += [0.0, 0.0, 1e-3, 1e-3]
+    phasor, _ = ripple.fundamental(np.array(time), np.array(value), F_REF, period, 10, points_per_cycle=20000)
+    assert abs(phasor) == pytest.approx(2e-3 * math.sin(math.pi * 0.1) / math.pi, rel=1e-3)
+
+
+def test_phasor_at_zero_drift_interpolates():
+    phasor, weight = ripple.phasor_at_zero_drift((1e-5 + 2e-5j, -3e-6), (5e-5 - 2e-5j, 1e-6))
+    assert weight == pytest.approx(0.75)
+    assert phasor == pytest.approx(4e-5 - 1e-5j)
+
+
+def test_phasor_at_zero_drift_with_equal_drifts_fails():
+    with pytest.raises(measure.MeasurementError):
+        ripple.phasor_at_zero_drift((1e-5, 1e-6), (2e-5, 1e-6))
+
+
+def test_fundamental_outside_the_record_fails():
+    time = np.linspace(0, 4 / F_REF, 401)
+    with pytest.raises(measure.MeasurementError, match="outside"):
+        ripple.fundamental(time, np.zeros_like(time), F_REF, 1 / F_REF, 4)
+
+
+def test_fundamental_without_cycles_fails():
+    time = np.linspace(0, 4 / F_REF, 401)
+    with pytest.raises(measure.MeasurementError):
+        ripple.fundamental(time, np.zeros_like(time), F_REF, 0.0, 0)
+
+
+# Spur
+
+def test_spur_of_a_known_ripple():
+    # 500 MHz/V and 40 uV give a modulation index of 0.4e-3, sidebands at 0.2e-3
+    assert ripple.spur_dbc(500e6, 40e-6, F_REF) == pytest.approx(20 * math.log10(2e-4))
+
+
+def test_spur_without_ripple_fails():
+    with pytest.raises(measure.MeasurementError):
+        ripple.spur_dbc(500e6, 0.0, F_REF)
+
+
+def test_spur_without_gain_fails():
+    with pytest.raises(measure.MeasurementError):
+        ripple.spur_dbc(float("nan"), 1e-5, F_REF)
+
+
+# Gain trim
+
+def sequencer():
+    top = ripple.sequencer_parameters((ROOT / "rtl/pll_ctrl.sv").read_text())
+    inner = ripple.sequencer_parameters((ROOT / "rtl/pll_sequencer.sv").read_text())
+    assert all(inner[name] == top[name] for name in ("COUNT_CYCLES", "TRIM_TARGET"))
+    return top
+
+
+def test_trim_rule_reaches_the_nearest_code_inside_the_span_range():
+    target = 614
+    low, high = ripple.trim_span_range(target)
+    for span in range(20, 260):
+        code = loop.trimmed_icp(0, span, target)
+        errors = {trial: abs((4 + trial) * span - target) for trial in range(-2, 11)}
+        nearest = min(errors, key=errors.get)
+        if low < span <= high:
+            assert code == nearest, span
+        else:
+            assert nearest not in range(8), span
+            assert code in (0, 7), span
+
+
+def test_trim_span_range_ends_where_the_code_is_pinned():
+    low, high = ripple.trim_span_range(614)
+    assert low == pytest.approx(1228 / 23)
+    assert high == pytest.approx(1228 / 7)
+    # just inside, the nearest code is inside 0 to 7; just outside it is beyond
+    assert abs(11 * (low + 0.01) - 614) < abs(12 * (low + 0.01) - 614)
+    assert abs(11 * (low - 0.01) - 614) > abs(12 * (low - 0.01) - 614)
+    assert abs(4 * (high - 0.01) - 614) < abs(3 * (high - 0.01) - 614)
+    assert abs(4 * (high + 0.01) - 614) > abs(3 * (high + 0.01) - 614)
+
+
+def test_gain_range_at_n16():
+    parameters = sequencer()
+    low, high = ripple.gain_range(parameters["TRIM_TARGET"], parameters["COUNT_CYCLES"], (0.75, 1.05), 16, F_REF)
+    assert low / 1e6 == pytest.approx(278.1, abs=0.1)
+    assert high / 1e6 == pytest.approx(913.7, abs=0.1)
+
+
+def test_kvco_row_matches_the_sequencer():
+    # the row's bounds are the gain range rounded inward to whole MHz/V
+    parameters = sequencer()
+    low, high = ripple.gain_range(parameters["TRIM_TARGET"], parameters["COUNT_CYCLES"], (0.75, 1.05), 16, F_REF)
+    rows = tomllib.loads((ROOT / "signoff/pll.toml").read_text())["spec"]
+    row = [spec for spec in rows if spec["name"] == "kvco"]
+    assert len(row) == 1
+    assert row[0]["figure"] == "spur.kvco_mhz_per_v"
+    assert row[0]["min"] == math.ceil(low / 1e6)
+    assert row[0]["max"] == math.floor(high / 1e6)
+
+
+def test_sequencer_without_trim_target_fails():
+    text = (CASES / "loop_ctrl_without_trim.sv").read_text()
+    with pytest.raises(measure.MeasurementError, match="TRIM_TARGET"):
+        ripple.sequencer_parameters(text)
+
+
+# Settled state
+
+def test_final_state_takes_the_last_sample():
+    time = np.linspace(0, 40e-9, 401)
+    data = {
+        "time": time,
+        "v(xpump.vbuf)": np.full_like(time, 0.91),
+        "v(xbias.hold)": 0.5 + 0.08 * np.sign(np.sin(2 * math.pi * F_REF * (time + 5e-9))),
+        "v(c_en)": np.full_like(time, 1.8),
+        "v(up)": np.zeros_like(time),
+        "v(xpump.xmsup.msky130_fd_pr__pfet_01v8#dbody)": np.zeros_like(time),
+        "i(vdd)": np.full_like(time, 1e-3),
+    }
+    state = ripple.final_state(data, ("xpump.", "xbias.", "up", "c_"), skip={"c_en"})
+    assert state == {"xpump.vbuf": pytest.approx(0.91), "xbias.hold": pytest.approx(0.58), "up": 0.0}
+
+
+def test_final_state_without_nodes_fails():
+    time = np.linspace(0, 40e-9, 401)
+    data = {"time": time, "i(vdd)": np.ones_like(time)}
+    with pytest.raises(measure.MeasurementError, match="no node"):
+        ripple.final_state(data, ("xpump.",))

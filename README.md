@@ -138,7 +138,7 @@ folders of the last whole run.
 | nocg | Inverter chain from ref_clk: rst 0.17 to 0.60 ns, ref_pfd 2.2 ns, phi1 and phi2 non-overlapping | 23 µA |
 | bias | Switched-capacitor reference I_u = V_ref·C_ref·f_ref (2.87 µA, C_ref 0.1 pF MIM), resistor-based 10 µA for the amplifier and the oscillator base | 32 µA |
 | pfd | Nine-gate NOR three-state detector with a delayed reset and skewed output drivers | 21 µA |
-| pump | Cascode pump, I_CP = (4 + icp)·I_u, complementary-input unity-gain amplifier, C_prop 0.916 pF and its reset gate (n 120 µm, p 168 µm, with dummies) | 167 µA |
+| pump | Cascode pump, I_CP = (4 + icp)·I_u from 100 µm² PMOS and 16 µm² NMOS units, switched legs steered to vctrl or vbuf, complementary-input unity-gain amplifier, C_prop 0.916 pF and its reset gate (n 120 µm, p 168 µm, with dummies). Drawn, see below | 201 µA |
 | cint | 36 pF MIM, 12 pF segment held at vint by a follower while off | 4.7 µA |
 | vset | res_high_po ladder and T-switches for 0.75, 0.90 and 1.05 V | 3.6 µA |
 | vccs | Degenerated nfet_01v8_lvt input, kv bits on the degeneration, base current | 263 µA |
@@ -150,6 +150,34 @@ folders of the last whole run.
 
 The currents are from the block benches (pump bench at tt, vco bench at 808 MHz, divider at
 800 MHz), schematic.
+
+## Pump layout
+
+The pump, its switch network and C_prop are drawn by `layout/pump.tcl`, a Magic script that
+places the PDK's device generators in rows and joins each terminal to a straight metal3 track in
+the channel beside its row, with metal4 trunks on the left. Every transistor sits in its own
+guard ring. The 100 µm² source units and their cascodes share one interdigitated row, the sinks
+and theirs another, each with the reference units among the leg units and a dummy at each end,
+and the amplifier's input pairs are split ABBA between dummies. C_prop (cap_mim_m3_1,
+21.25 µm square, top plate on vctrl) and the 10 µm buffer MIM form the bottom row. Ports are
+labelled on metal4 in the top cell.
+
+The tracks of a channel are ordered so that the supply tracks lie between the down-going and the
+up-going groups, and the steered nodes xup and xdn get 2 µm gaps. A few femtofarads from xup to
+a switching gate line moved the static phase error by 150 ps in the first layout.
+
+| Figure | Value | Run |
+|---|---|---|
+| Area | 53,415 µm² (178 by 299 µm) | `signoff run signoff/pump.toml --only drc,lvs,pex` |
+| DRC | no violation (KLayout deck and Magic) | same |
+| LVS | 115 devices and 15 ports match | same |
+| Wiring capacitance | 2794 fF in all, 224 fF on vctrl of which 114 fF to vint | same, extracted layout (capacitance only) |
+
+The 114 fF from vctrl to vint is reset with C_prop and acts as 12% more C_prop; the model reads
+1.03 pF at tt. Every bench of `signoff/pll.toml` that holds the pump runs on this extracted
+netlist, and `signoff/pump.toml` judges the drawn pump alone (pump_static_phase).
+
+![Pump layout](doc/plots/pump_layout.png)
 
 ## Model
 
@@ -163,8 +191,8 @@ ends where the oscillator needs them, so no committed parameter file feeds a cor
 
 ## Set-up and use
 
-You need the machine's tools on PATH: ngspice 45, Verilator 5, Icarus Verilog, Yosys, `signoff`
-and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off command and is not part
+You need the machine's tools on PATH: ngspice 45, Verilator 5, Icarus Verilog, Yosys, Magic,
+`signoff` and the sky130A PDK under `$PDK_ROOT`. `signoff` is the project's sign-off command and is not part
 of this repository. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
@@ -173,8 +201,14 @@ environment in `build/venv`):
 
     make loop
 
-Run the unit tests, then the whole sign-off run, the pending list and each bench's wall time,
-as CI does:
+Draw the pump (writes `build/layout/pump.gds`, which both configurations read) and render
+`doc/plots/pump_layout.png` from it:
+
+    make layout
+    make layout-plot
+
+Run the unit tests, the layout, then the whole sign-off runs of `signoff/pump.toml` and
+`signoff/pll.toml`, the pending list and each bench's wall time, as CI does:
 
     make test
 
@@ -189,8 +223,9 @@ as CI does:
 | `rtl/` | Controller: `pll_ctrl` (top), registers, sequencer, fb_clk counter, Gray-code crossing, lock detector, reset synchroniser |
 | `model/` | Real-number model of each analog block, the core `pll_model` and the top `pll` with the controller |
 | `tb/` | Logic testbenches (Verilator and Icarus) and the model harnesses |
-| `benches/` | Command benches (`vco`, `pump`, `loop`, `model`, `divider`, `logic`) and their plain decks; `debug/` holds the behavioural stand-ins |
+| `benches/` | Command benches (`vco`, `pump`, `spur`, `loop`, `model`, `divider`, `logic`, and `pump_cell` for the drawn pump alone) and their plain decks; `debug/` holds the behavioural stand-ins |
+| `layout/` | `pump.tcl`, the Magic script that draws the pump, C_prop and the reset switches from the PDK's device generators |
 | `tools/` | Measurement code, ngspice and model runners, characterisation, loop figures and plot scripts |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | `pll.toml`, the locked limits and `pending` |
+| `signoff/` | `pll.toml` (the loop), `pump.toml` (the drawn pump alone), the locked limits and `pending` |
 | `doc/` | Design review, failure notes and plots |
