@@ -80,50 +80,31 @@ with pslverr and changes nothing.
 
 ## Results
 
-All figures are on the schematic (no layout is drawn yet). Limits are the specification's;
-project rows are marked. The runs are single benches at one corner, `signoff sim
-signoff/pll.toml BENCH --corner C`, of the commit that added this table, except where another run
-is named. The rows of the noise, spur and flow benches are not built yet and stand in
-`signoff/pending` with every row not met.
+The pump, its switch network and C_prop are drawn, and every bench that holds the pump runs on
+its extracted layout (capacitance only). The other blocks are schematics with estimated wire
+loads, and the model rows come from the real-number model with parameters measured on those
+netlists at the corner. The Source column says which. Limits are the specification's; project
+rows are marked. Each figure names its run: lead.* runs are single benches at one corner,
+`signoff sim signoff/pll.toml BENCH --corner C` (or `signoff/pump.toml`), made on the commit that
+added this table; "CI" is the whole `make test` on a clean clone of that commit. The rows of the
+noise and flow benches are not built yet and stand in `signoff/pending` with every row not met.
 
-| Row | Figure (worst, where) | Limit | Bench and run | Status |
-|---|---|---|---|---|
-| range_low | 536.1 MHz, ff_cold -40 °C | 600 MHz or less | vco, lead.vco_* | met |
-| range_high | 906.5 MHz, ss_hot 125 °C | 800 MHz or more | vco | met |
-| band_overlap | 9.75%, ff_cold 125 °C | 3% or more | vco | met |
-| cal_low (project) | 661.8 MHz, ff_cold -40 °C (464.4 at tt, 340.1 at ss_hot) | 600 MHz or less | vco | pending |
-| cal_high (project) | 855.3 MHz, ss_hot -40 °C | 800 MHz or more | vco | met |
-| cal_overlap (project) | 1.67%, ff_cold 125 °C (2.92% ss_hot, 3.59% tt) | 3% or more | vco | pending |
-| divider_count (project) | 0 at every corner and both temperature ends | 0 | divider, lead.divider_* | met |
-| static_phase | 44.2 ps at ff_cold (30.6 tt, 35.1 ss_hot) | 150 ps or less | pump, lead.pump_* | met |
-| static_phase_mismatch | 163.4 ps in sample 12, 1 of 20 samples above 150 ps | 150 ps or less | pump, 20 samples at tt, lead.pump_tt | pending |
-| lock_step | 1231.8 ps at ss_hot (1255.2 tt, 1269.8 ff_cold) | 1000 ps or more | loop, lead.loop_* | met |
-| lock_typical | 55.8 ps | 150 ps or less | loop, tt | met |
-| lock_corners | 55.8 ps at tt (34.4 ss_hot, 28.8 ff_cold) | 150 ps or less | loop | met |
-| lock_count | 0 at every corner | 0 | loop | met |
-| lock_correction | 1 at every corner | 1 | loop | met |
-| power | 2.24 mW at tt, 800 MHz (1.89 ss_hot, 2.71 ff_cold) | 14 mW or less | loop, tt | met |
-| model_agreement | 15.9% at ff_cold (10.6 tt, 8.5 ss_hot) | 20% or less | loop | met |
-| loop_gain_agreement (project) | 19.4% at tt (3.5 ss_hot, 15.7 ff_cold) | 20% or less | loop | met |
-| bandwidth_low | 1.46 MHz at ss_hot (1.48 tt, 1.65 ff_cold) | 1 MHz or more | model, lead.model_* | met |
-| bandwidth_high | 2.00 MHz at ff_cold, N = 14, icp 0 (1.71 tt, 1.58 ss_hot) | 2 MHz or less | model | met |
-| phase_margin | 68.5° at ss_hot (68.9 tt, 70.5 ff_cold) | 50° or more | model | met |
-| ramp_band_changes | 0 at every corner | 0 | model | met |
-| ramp_lock_losses | 6 at ff_cold (N = 12 and 13 set cal_fail), 0 at tt and ss_hot | 0 | model | pending |
-| ramp_control_margin | 98 mV at ss_hot (185 tt, 156 ff_cold) | 0 mV or more | model | met |
-| cal_fmax (project) | 946.3 MHz at ff_cold (890.3 tt, 842.7 ss_hot) | 1250 MHz or less | model | met |
-| logic_failures | 0 | 0 | logic, lead.logic2 | met |
-| logic_unknown_outputs | 0 | 0 | logic | met |
-| logic_unreachable_flagged | 1 | 1 | logic | met |
-
-bandwidth_high at ff_cold is 1.9955 MHz, met with almost no margin: K_VCO there is 876 MHz/V
-at N = 14 and icp 0 is the lowest pump code. The transistor loop's fitted gain at ff_cold is 14%
-below the model's (loop_gain_agreement), so the model figure is the higher of the two.
-
-The loop bench locks from the controller's own codes: band 4 and icp 1 at tt, band 7 and icp 4
-at ss_hot, band 0 and icp 0 at ff_cold. Its wall time was 16.9 min at tt, 15.1 min at ss_hot and
-20.2 min at ff_cold (25.2, 22.5 and 29.8 min of CPU) with other benches running beside it. The
-model bench took 11.7 min at tt, 10.9 at ss_hot and 11.7 at ff_cold (25.5, 23.5 and 22.7 min of CPU).
+| Row | Figure (worst, where) | Limit | Source | Bench and run | Status |
+|---|---|---|---|---|---|
+| range_low | 388.6 MHz at tt -40 °C (lead.vcodiv_tt); ff_cold in CI | 600 MHz or less | schematic | vco | met |
+| range_high | 1219.6 MHz at tt 125 °C (lead.vcodiv_tt); ss_hot in CI | 800 MHz or more | schematic | vco | met |
+| cal_low (project) | 463.6 MHz at tt -40 °C (lead.vcodiv_tt); 661.8 MHz at ff_cold in the previous run | 600 MHz or less | schematic | vco | pending |
+| cal_overlap (project) | 3.55% at tt 125 °C (lead.vcodiv_tt); 1.67% at ff_cold in the previous run | 3% or more | schematic | vco | pending |
+| divider_count (project) | 0 at tt, both temperature ends (lead.vcodiv_tt) | 0 | schematic | divider | met |
+| static_phase | 31.4 ps at tt (lead.pump_tt3) | 150 ps or less | extracted pump | pump | met |
+| static_phase_mismatch | 160.0 ps in sample 3, 1 of 20 above 150 ps (lead.pump_mc) | 150 ps or less | extracted pump | pump, 20 samples at tt | pending |
+| pump_static_phase (signoff/pump.toml) | 84.6 ps at ff_cold (75.3 tt, 43.5 ss_hot; lead.cell_*) | 150 ps or less | extracted pump | pump_cell | met |
+| lock_typical | 100.8 ps at tt (lead.loop_tt3) | 150 ps or less | extracted pump | loop | met |
+| model_agreement | 10.0% at tt (lead.loop_tt3) | 20% or less | extracted pump and model | loop | met |
+| loop_gain_agreement (project) | 19.6% at tt (lead.loop_tt3) | 20% or less | extracted pump and model | loop | met |
+| leakage (project) | 0.156 nA at ss_hot (lead.spur_ss_hot, bias from bench sources) | 0.5 nA or less | extracted pump | spur | met |
+| bandwidth_low | 1.37 MHz at ss_hot (lead.model_ss_hot) | 1 MHz or more | model | model | met |
+| phase_margin | 64.9° at ss_hot (lead.model_ss_hot) | 50° or more | model | model | met |
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_tt.png)
