@@ -20,7 +20,7 @@ PHASE_STEP = 150e-12
 PHASES = (-3 * PHASE_STEP, -PHASE_STEP, PHASE_STEP, 3 * PHASE_STEP)
 # The bias currents come from bench sources, so the operating point starts every bias node at
 # its level and a few cycles settle the switching nodes
-BIAS_CYCLES = 24
+BIAS_CYCLES = 12
 IB_CP_DRIFT = 0.1e-3
 PRESET_CYCLES = 2
 RELAX_CYCLES = 4

@@ -438,6 +438,17 @@ Pump samples starved in a whole run
    processor time and passed their 15-minute time-out, so static_phase_mismatch had no value.
    The pump bench's time-out is now 40 minutes, which covers the loop runs' 20 minutes.
 
+Whole run over the hour
+   The whole CI run of commit b61be88 took 63 minutes: the spec group of signoff/pll.toml 54
+   minutes (loop 22 to 26 min a corner, 23 pump runs of about 5 min of CPU each, the spur bench
+   about 8 min of CPU a corner), the faults 9.3 minutes, with signoff/pump.toml beside it. The
+   pump bench's settling before the first case went from 24 to 12 cycles (the 0.1 mV check on
+   ib_cp still gates it) and the divider bench from 3 + 4 to 2 + 3 periods, about 20 min of CPU
+   in all; a whole run with them was not made. With 12 cycles the pump bench gave 50.8 ps at tt,
+   45.7 ps at ss_hot and 34.7 ps at ff_cold (runs lead.pump_tt4, lead.pump_ss_hot,
+   lead.pump_ff_cold, extracted pump), against 31.4, 59.8 and 38.1 ps in the CI run, with
+   ib_cp still within the check at every corner.
+
 Rows not met yet
 ----------------
 
@@ -515,8 +526,10 @@ loop_gain_agreement on the drawn pump
    raises C_par from 545 to 628 fF, so the loop's damping fell and it settles more slowly
    (lock_typical 100.8 ps against 55.8 ps before). With 20-cycle oscillator runs the difference
    was 20.24% at tt (run lead.loop_tt2); with the 12-cycle runs now used it is 19.6% (run
-   lead.loop_tt3), with model_agreement at 10.0% in both. The row is met with little margin,
-   because the model still lacks the first kick's charge deficit (model_kick in
-   ``signoff/pending``). Drawing C_prop smaller by the coupling would restore the damping, but
+   lead.loop_tt3), with model_agreement at 10.0% in both. The whole CI run of commit b61be88
+   gave 19.6% at tt, 14.2% at ss_hot and 32.6% at ff_cold (band 0, icp 0), against 15.7% at
+   ff_cold on the schematic pump, while model_agreement stayed at 12.2% there. The model still
+   lacks the first kick's charge deficit (model_kick in ``signoff/pending``), and the row stands
+   in ``signoff/pending``. Drawing C_prop smaller by the coupling would restore the damping, but
    bandwidth_high at ff_cold had almost no margin with the old total, so it waits for a run of
    the model bench at every corner.

@@ -85,26 +85,55 @@ its extracted layout (capacitance only). The other blocks are schematics with es
 loads, and the model rows come from the real-number model with parameters measured on those
 netlists at the corner. The Source column says which. Limits are the specification's; project
 rows are marked. Each figure names its run: lead.* runs are single benches at one corner,
-`signoff sim signoff/pll.toml BENCH --corner C` (or `signoff/pump.toml`), made on the commit that
-added this table; "CI" is the whole `make test` on a clean clone of that commit. The rows of the
+`signoff sim signoff/pll.toml BENCH --corner C` (or `signoff/pump.toml`); CI is the whole
+`make test` on a clean clone. The rows of the
 noise and flow benches are not built yet and stand in `signoff/pending` with every row not met.
 
-| Row | Figure (worst, where) | Limit | Source | Bench and run | Status |
+| Row | Figure (worst, where) | Limit | Source | Bench | Status |
 |---|---|---|---|---|---|
-| range_low | 388.6 MHz at tt -40 °C (lead.vcodiv_tt); ff_cold in CI | 600 MHz or less | schematic | vco | met |
-| range_high | 1219.6 MHz at tt 125 °C (lead.vcodiv_tt); ss_hot in CI | 800 MHz or more | schematic | vco | met |
-| cal_low (project) | 463.6 MHz at tt -40 °C (lead.vcodiv_tt); 661.8 MHz at ff_cold in the previous run | 600 MHz or less | schematic | vco | pending |
-| cal_overlap (project) | 3.55% at tt 125 °C (lead.vcodiv_tt); 1.67% at ff_cold in the previous run | 3% or more | schematic | vco | pending |
-| divider_count (project) | 0 at tt, both temperature ends (lead.vcodiv_tt) | 0 | schematic | divider | met |
-| static_phase | 31.4 ps at tt (lead.pump_tt3) | 150 ps or less | extracted pump | pump | met |
-| static_phase_mismatch | 160.0 ps in sample 3, 1 of 20 above 150 ps (lead.pump_mc) | 150 ps or less | extracted pump | pump, 20 samples at tt | pending |
-| pump_static_phase (signoff/pump.toml) | 84.6 ps at ff_cold (75.3 tt, 43.5 ss_hot; lead.cell_*) | 150 ps or less | extracted pump | pump_cell | met |
-| lock_typical | 100.8 ps at tt (lead.loop_tt3) | 150 ps or less | extracted pump | loop | met |
-| model_agreement | 10.0% at tt (lead.loop_tt3) | 20% or less | extracted pump and model | loop | met |
-| loop_gain_agreement (project) | 19.6% at tt (lead.loop_tt3) | 20% or less | extracted pump and model | loop | met |
-| leakage (project) | 0.156 nA at ss_hot (lead.spur_ss_hot, bias from bench sources) | 0.5 nA or less | extracted pump | spur | met |
-| bandwidth_low | 1.37 MHz at ss_hot (lead.model_ss_hot) | 1 MHz or more | model | model | met |
-| phase_margin | 64.9° at ss_hot (lead.model_ss_hot) | 50° or more | model | model | met |
+| range_low | 536.1 MHz, ff_cold -40 °C | 600 MHz or less | schematic | vco | met |
+| range_high | 906.4 MHz, ss_hot 125 °C | 800 MHz or more | schematic | vco | met |
+| band_overlap | 9.85%, ff_cold 125 °C | 3% or more | schematic | vco | met |
+| cal_low (project) | 662.1 MHz, ff_cold -40 °C (463.6 tt, 340.3 ss_hot) | 600 MHz or less | schematic | vco | pending |
+| cal_high (project) | 855.4 MHz, ss_hot -40 °C | 800 MHz or more | schematic | vco | met |
+| cal_overlap (project) | 1.66%, ff_cold 125 °C (2.88% ss_hot, 3.55% tt) | 3% or more | schematic | vco | pending |
+| divider_count (project) | 0 at every corner and both temperature ends | 0 | schematic | divider | met |
+| static_phase | 59.8 ps at ss_hot (31.4 tt, 38.1 ff_cold) | 150 ps or less | extracted pump | pump | met |
+| static_phase_mismatch | 160.0 ps in sample 3, 1 of 20 above 150 ps (others 36.1 to 140.9) | 150 ps or less | extracted pump | pump, 20 samples at tt | pending |
+| pump_static_phase (signoff/pump.toml) | met at every corner; 84.6 ps at ff_cold (75.3 tt, 43.5 ss_hot) in lead.cell_* | 150 ps or less | extracted pump | pump_cell | met |
+| reference_spur | -51.3 dBc at ff_cold (-53.8 tt, -70.9 ss_hot) | -35 dBc or less | extracted pump | spur | met |
+| kvco (project) | 421.3 MHz/V ss_hot to 815.0 MHz/V ff_cold (605.4 tt) | 279 to 913 MHz/V | schematic | spur | met |
+| leakage (project) | 0.135 nA at ss_hot (0.008 tt, 0.005 ff_cold) | 0.5 nA or less | extracted pump | spur | met |
+| lock_step | 1158.0 ps at ff_cold (1238.4 tt, 1237.3 ss_hot) | 1000 ps or more | extracted pump | loop | met |
+| lock_typical | 100.8 ps | 150 ps or less | extracted pump | loop, tt | met |
+| lock_corners | 100.8 ps at tt (87.6 ss_hot, 20.3 ff_cold) | 150 ps or less | extracted pump | loop | met |
+| lock_count | 0 at every corner | 0 | extracted pump | loop | met |
+| lock_correction | 1 at every corner | 1 | extracted pump | loop | met |
+| power | 2.32 mW at tt, 800 MHz | 14 mW or less | extracted pump | loop, tt | met |
+| model_agreement | 12.2% at ff_cold (10.0 tt, 6.2 ss_hot) | 20% or less | extracted pump and model | loop | met |
+| loop_gain_agreement (project) | 32.6% at ff_cold (19.6 tt, 14.2 ss_hot) | 20% or less | extracted pump and model | loop | pending |
+| bandwidth_low | 1.365 MHz at tt (1.368 ss_hot, 1.506 ff_cold) | 1 MHz or more | model | model | met |
+| bandwidth_high | 1.80 MHz at ff_cold (1.56 tt, 1.47 ss_hot) | 2 MHz or less | model | model | met |
+| phase_margin | 65.0° at ss_hot (65.1 tt, 66.7 ff_cold) | 50° or more | model | model | met |
+| ramp_band_changes | 0 at every corner | 0 | model | model | met |
+| ramp_lock_losses | 6 at ff_cold (N = 12 and 13 set cal_fail), 0 at tt and ss_hot | 0 | model | model | pending |
+| ramp_control_margin | 96.9 mV at ss_hot (185.9 tt, 156.4 ff_cold) | 0 mV or more | model | model | met |
+| cal_fmax (project) | 946.3 MHz at ff_cold (889.9 tt, 842.8 ss_hot) | 1250 MHz or less | model | model | met |
+| logic_failures | 0 | 0 | RTL and model | logic | met |
+| logic_unknown_outputs | 0 | 0 | RTL | logic | met |
+| logic_unreachable_flagged | 1 | 1 | RTL and model | logic | met |
+
+The figures above come from the whole CI run of commit b61be88 (`make test` on a clean clone,
+63 minutes, over the hour that a run may take) except pump_static_phase, whose runs are named.
+"Extracted pump" means the pump's extracted layout with every other block a schematic; the model
+rows use parameters measured on the same netlists. After that run the pump bench's settling
+before the first case went from 24 to 12 reference cycles and the divider bench from 3 + 4 to
+2 + 3 measured periods, to bring a whole run under the hour; the single runs named in
+doc/failures.rst check those benches, and the figures above were not rerun in a whole run.
+
+The loop bench locks from the controller's own codes: band 4 and icp 1 at tt, band 7 and icp 4
+at ss_hot, band 0 and icp 0 at ff_cold. Its wall time in the CI run was 22.0 min at tt, 18.7 min
+at ss_hot and 25.7 min at ff_cold (29.8, 25.8 and 35.5 min of CPU).
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_tt.png)
