@@ -443,8 +443,7 @@ Whole run over the hour
    minutes (loop 22 to 26 min a corner, 23 pump runs of about 5 min of CPU each, the spur bench
    about 8 min of CPU a corner), the faults 9.3 minutes, with signoff/pump.toml beside it. The
    pump bench's settling before the first case went from 24 to 12 cycles (the 0.1 mV check on
-   ib_cp still gates it) and the divider bench from 3 + 4 to 2 + 3 periods, about 20 min of CPU
-   in all; a whole run with them was not made. With 12 cycles the pump bench gave 50.8 ps at tt,
+   ib_cp still gates it), about 13 min of CPU; a whole run with it was not made. With 12 cycles the pump bench gave 50.8 ps at tt,
    45.7 ps at ss_hot and 34.7 ps at ff_cold (runs lead.pump_tt4, lead.pump_ss_hot,
    lead.pump_ff_cold, extracted pump), against 31.4, 59.8 and 38.1 ps in the CI run, with
    ib_cp still within the check at every corner.

@@ -127,9 +127,8 @@ The figures above come from the whole CI run of commit b61be88 (`make test` on a
 63 minutes, over the hour that a run may take) except pump_static_phase, whose runs are named.
 "Extracted pump" means the pump's extracted layout with every other block a schematic; the model
 rows use parameters measured on the same netlists. After that run the pump bench's settling
-before the first case went from 24 to 12 reference cycles and the divider bench from 3 + 4 to
-2 + 3 measured periods, to bring a whole run under the hour; the single runs named in
-doc/failures.rst check those benches, and the figures above were not rerun in a whole run.
+before the first case went from 24 to 12 reference cycles, to bring a whole run nearer the hour; the single runs named in
+doc/failures.rst check that bench, and the figures above were not rerun in a whole run.
 
 The loop bench locks from the controller's own codes: band 4 and icp 1 at tt, band 7 and icp 4
 at ss_hot, band 0 and icp 0 at ff_cold. Its wall time in the CI run was 22.0 min at tt, 18.7 min
