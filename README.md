@@ -157,8 +157,9 @@ folders of the last whole run.
 | divctl | Range extension for N = 12 to 16 and the fb_clk latch | included above |
 | pll_ctrl | Registers, sequencer, fb_clk Gray counter and crossing, lock detector | 843 sky130_fd_sc_hd cells, 180 flip-flops (Yosys and abc, not the OpenROAD flow) |
 
-The currents are from the block benches (pump bench at tt, vco bench at 808 MHz, divider at
-800 MHz), schematic.
+The currents are from the block benches at tt (vco bench at 808 MHz and divider at 800 MHz on
+the schematic; the pump's 201 µA from the pump cell bench on the extracted pump, run
+lead.cell_tt; the other detector-side blocks from the pump bench before the pump was drawn).
 
 ## Pump layout
 
