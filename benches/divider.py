@@ -18,8 +18,8 @@ ROOT = spicerun.ROOT
 TEMPLATE = ROOT / "benches/divider.spice"
 DIVIDES = (12, 13, 14, 15, 16)
 FREQUENCIES = (0.5e9, 1.5e9)
-SETTLE_PERIODS = 3
-MEASURE_PERIODS = 4
+SETTLE_PERIODS = 2
+MEASURE_PERIODS = 3
 WORKERS = 2
 CELLS = ("obuf", "dmc23", "divctl")
 COLUMNS = ("v(clk_vco)", "v(fb_clk)", "i(vdd_div)")
@@ -48,7 +48,7 @@ def divider_pins(divide):
 def case_deck(template, header, netlist, divide, frequency):
     """The hand-run deck set to one case, on the corner's header and cell netlist."""
     lines = []
-    found = {"lib": 0, "divider": 0, "point": 0, "pins": 0}
+    found = {"lib": 0, "divider": 0, "point": 0, "pins": 0, "periods": 0}
     for line in template.splitlines():
         stripped = line.strip().lower()
         if stripped.startswith(".lib"):
@@ -66,6 +66,10 @@ def case_deck(template, header, netlist, divide, frequency):
         elif re.match(r"\.param\s+fin\s*=", stripped):
             lines.append(f".param fin={frequency:.6g} divide={divide}")
             found["point"] += 1
+        elif re.match(r"\.param\s+settle_periods\s*=", stripped):
+            # the run ends two periods after the measured ones, so these set its length
+            lines.append(f".param settle_periods={SETTLE_PERIODS} measure_periods={MEASURE_PERIODS}")
+            found["periods"] += 1
         elif re.match(r"\.param\s+p0\s*=", stripped):
             pins = divider_pins(divide)
             lines.append(".param " + " ".join(f"{name}={level}" for name, level in pins.items()))

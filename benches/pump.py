@@ -28,8 +28,15 @@ CODE_CYCLES = 6
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
 WINDOW_OFFSET = 12e-9
-GRID_STEP = 20e-12
-GRID_WINDOWS = ((0.0, 1.0e-9), (1.7e-9, 3.7e-9))
+GRID_STEP = 40e-12
+# Grid windows: the C_prop reset after the reference edge, and the detector edges and pump
+# pulses, which follow the feedback edge at the corner's skew
+RESET_WINDOW = (0.0, 1.0e-9)
+PULSE_WINDOW = (-0.55e-9, 1.45e-9)
+# The net charge is integrated by a current-controlled source into 1 pF, so that it uses the
+# simulator's own integration. Post-processing integ() of the spiky holding current read up
+# to 27 ps of phase off at a 20 ps grid and 150 ps at a 50 ps grid.
+CHARGE_CAPACITANCE = 1e-12
 BLOCKS = {
     "nocg": "ref_clk ref_pfd rst rstb phi1 phi2",
     "pfd": "ref_pfd fb_clk en up upb dn dnb",
@@ -113,18 +120,20 @@ def feedback_edges(segments, total, skew):
     return points
 
 
-def timing_grid(segments):
+def timing_grid(segments, skew):
     """Breakpoints every GRID_STEP over the active parts of each settling and measured cycle.
 
     The edges of ref_pfd, fb_clk and the pump pulses come nanoseconds after the last source
     breakpoint, where ngspice would take steps of 100 ps or more and blur the phase. Coarse steps
-    in the settling cycle leave an error on vint that the measured cycle carries.
+    in the settling cycle leave an error on vint that the measured cycle carries. At tt the
+    zeros at 40 ps agree with those at 10 ps within 2 ps.
     """
     points = [(0.0, 0.0)]
     value = 0.0
     for segment in segments:
         for cycle in range(segment[3], segment[3] + SETTLE_CYCLES + MEASURE_CYCLES):
-            for begin, end in GRID_WINDOWS:
+            windows = (RESET_WINDOW, (skew + PULSE_WINDOW[0], skew + PULSE_WINDOW[1]))
+            for begin, end in windows:
                 start = cycle * PERIOD + begin
                 for step in range(int(round((end - begin) / GRID_STEP)) + 1):
                     value = 1.0 - value
@@ -176,11 +185,15 @@ def deck(header, netlist, vdd, segments, total, skew, folder):
             end = start + PRESET_CYCLES * PERIOD
             preset += [(start, 0.0), (start + 1e-9, 1.0), (end, 1.0), (end + 1e-9, 0.0)]
     lines.append(f"vpreset preset 0 {pwl(preset)}")
+    lines.append("* net charge that the control voltage source takes")
+    lines.append("fcharge 0 qctl vctl 1")
+    lines.append(f"cq qctl 0 {CHARGE_CAPACITANCE:g}")
+    lines.append("rq qctl 0 1e15")
     lines.append("spreset vctrl vint preset 0 preset_switch")
     lines.append(".model preset_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e16)")
 
     lines.append("* time-step grid over the reset and the comparison of every measured cycle")
-    lines.append(f"vgrid grid 0 {pwl(timing_grid(segments))}")
+    lines.append(f"vgrid grid 0 {pwl(timing_grid(segments, skew))}")
     lines.append("rgrid grid 0 1meg")
 
     lines.append("* blocks, each on its own supply source")
@@ -191,7 +204,7 @@ def deck(header, netlist, vdd, segments, total, skew, folder):
     start = (BIAS_CYCLES - 2) * PERIOD
     lines += [".control", "set num_threads=1", "option method=trap",
               f"tran 10p {total * PERIOD:.6e} {start:.6e} 200p",
-              "let charge = integ(i(vctl))",
+              f"let charge = {CHARGE_CAPACITANCE:g} * (v(qctl) - v(qctl)[0])",
               *[f"let supply_{block} = -i(vdd_{block})" for block in BLOCKS],
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {folder / 'pump.dat'} v(ref_pfd) v(fb_clk) v(ib_cp) charge "

@@ -203,6 +203,12 @@ Reset held from time zero
    resets never fired in simulation and the reset test could pass on unknown state. The reset
    test now starts rst_n unknown and drives it to 0, as at power-on.
 
+Divider runs longer than their measurement
+   The divider deck's settle_periods and measure_periods stayed at the hand-run values 3 and 8,
+   so every case ran 13 fb_clk periods while the bench read 3 and 4. The bench now writes its
+   own counts into the deck, 2 and 3 periods, and a run at tt, -40 °C fell from 605 to 311 s of
+   CPU (runs lead.vcodiv_tt, lead.div7), every count still exact.
+
 Real-number model
 -----------------
 
@@ -221,6 +227,13 @@ Time truncated in a product (Verilator 5.046)
 Zero-delay re-arm at time 0
    A divider target at or behind the oscillator's phase made it fire with zero delay forever.
    Such a target is no longer armed; the divider posts the next one on the phase update.
+
+Newton iterations below the resolution of time
+   The oscillator's time_after() iterated until the phase was within 1e-10 cycles. After a few
+   milliseconds a double of absolute time cannot resolve that, so most calls ran to the limit of
+   40 iterations (11.5 a call over a 5 ms ramp) and a 20 ms ramp took 23 to 30 s. The iteration
+   now also stops on a step under 1e-18 s. Three ramps gave identical figures and traces, in 9
+   to 10 s each.
 
 Icarus 13 differences
    A package variable connected to a port read 0, ``break`` did not leave a loop inside a block
@@ -429,6 +442,38 @@ ib_cp still settling in the loop-level pump bench
    move the case after the step to vctrl = 1.2 V by 46 ps. The spur bench keeps the bias cell,
    because its ripple on ib_cp at the reference rate is part of the spur.
 
+Net charge read from integ() of the held control voltage
+   The loop-level pump bench holds vctrl with a source, whose current is a train of spikes at
+   the C_prop reset and the pump pulses. Integrating that current after the run with integ()
+   put the zero at vctrl = 1.2 V, icp = 0 at 172.9, 50.8 and 23.3 ps with grids of 50, 20 and
+   10 ps (runs lead.pump_g50, lead.pump_tt4, lead.pump_g10, tt, extracted pump). A
+   current-controlled source into 1 pF now integrates the charge with the simulator's own steps.
+   With it, the three icp = 0 zeros agree within 4 ps at grids of 5, 10, 20, 30 and 40 ps
+   (scratch decks cut from the tt run to its 48 icp = 0 cycles), so the grid is now 40 ps and a
+   run takes about 3.6 min of CPU instead of 4.8. The pulse window of the grid now follows the
+   corner's detector delay, because the fixed window ended 0.7 ns after the detector edges at
+   ss_hot, where ref_pfd lags by 2.97 ns.
+
+static_phase_mismatch, attempt 1
+   The pump bench gives 30.6 ps at tt without mismatch, but 163.4 ps in one of 20 mismatch
+   samples (run lead.pump_tt; 183.6 ps before the reset gate was mended). The worst case is
+   vctrl = 1.2 V with icp = 0, where the up current exceeds the down current by up to 16% with
+   mismatch. The pump is matched and drawn next.
+
+static_phase_mismatch, attempt 2
+   The pump was redesigned for matching (100 µm² PMOS and 16 µm² NMOS units, steered legs,
+   wider amplifier pairs; see Detector and pump) and drawn. On the schematic the 20 samples gave
+   at most 81.5 ps. On the extracted pump, with the bench feeding the bias pins from sources, tt
+   gives 31.4 ps without mismatch (run lead.pump_tt3), and 19 of the 20 samples give 36.1 to
+   140.9 ps while sample 3 gives 160.0 ps, at vctrl = 1.2 V and icp = 0 (run lead.pump_mc). The
+   remaining spread is the detector's minimum-size devices (about 65 ps of up and down timing
+   skew in one sample with the pump's mismatch turned off) and the 1.2 V case after the step of
+   vctrl, which the extracted pump makes more sensitive than the schematic.
+   With the net charge integrated by the circuit (see the note on integ() above) the 20
+   samples give 20.8 to 132.6 ps and 28.2 ps without mismatch (run lead.pump_q40mc, extracted
+   pump, tt), so the row is met. Most of the 160 ps of attempt 2 was the integration error at
+   vctrl = 1.2 V.
+
 Whole run
 ---------
 
@@ -483,22 +528,6 @@ cal_low and cal_overlap, attempt 3
    It is not in the product yet: every oscillator run of the vco, model and loop benches would
    need the clocked bias and its settling, and the pump's C_prop must be resized against the new
    vccs input. The rows keep attempt 1's figures.
-
-static_phase_mismatch, attempt 1
-   The pump bench gives 30.6 ps at tt without mismatch, but 163.4 ps in one of 20 mismatch
-   samples (run lead.pump_tt; 183.6 ps before the reset gate was mended). The worst case is
-   vctrl = 1.2 V with icp = 0, where the up current exceeds the down current by up to 16% with
-   mismatch. The pump is matched and drawn next.
-
-static_phase_mismatch, attempt 2
-   The pump was redesigned for matching (100 µm² PMOS and 16 µm² NMOS units, steered legs,
-   wider amplifier pairs; see Detector and pump) and drawn. On the schematic the 20 samples gave
-   at most 81.5 ps. On the extracted pump, with the bench feeding the bias pins from sources, tt
-   gives 31.4 ps without mismatch (run lead.pump_tt3), and 19 of the 20 samples give 36.1 to
-   140.9 ps while sample 3 gives 160.0 ps, at vctrl = 1.2 V and icp = 0 (run lead.pump_mc). The
-   remaining spread is the detector's minimum-size devices (about 65 ps of up and down timing
-   skew in one sample with the pump's mismatch turned off) and the 1.2 V case after the step of
-   vctrl, which the extracted pump makes more sensitive than the schematic.
 
 ramp_lock_losses
    Six lock losses at ff_cold are the cal_low miss seen by the model: at N = 12 and 13 band 0

@@ -17,6 +17,7 @@ module vco_model (
   localparam real F_FLOOR = 1.0e6;
   localparam real TOLERANCE = 1.0e-6;
   localparam real NEWTON_TOLERANCE = 1.0e-10;
+  localparam real NEWTON_STEP = 1.0e-18;
 
   // Trajectory of vctrl from the filter
   real t0;
@@ -150,7 +151,9 @@ module vco_model (
     return total + simpson(start, tb);
   endfunction
 
-  // Time at which the phase has advanced by the given cycles from ta
+  // Time at which the phase has advanced by the given cycles from ta. Newton also stops on
+  // a step under an attosecond, because after a few milliseconds the double of absolute time
+  // cannot resolve 1e-10 cycles and the iteration would otherwise run to its limit.
   function automatic real time_after(real ta, real advance);
     real t, residue, rate, next;
     bit done;
@@ -163,7 +166,9 @@ module vco_model (
       else begin
         rate = f_at(t);
         next = t - residue / rate;
-        t = next > ta ? next : 0.5 * (ta + t);
+        next = next > ta ? next : 0.5 * (ta + t);
+        if (next - t < NEWTON_STEP && t - next < NEWTON_STEP) done = 1'b1;
+        t = next;
       end
     end
     return t;

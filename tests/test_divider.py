@@ -108,7 +108,8 @@ def test_a_runt_fall_fails():
 def test_case_of_known_waveforms():
     result = divider.measure_case(CASES / "divider_n12.txt", 1.8)
     assert np.all(result["counts"] == 12)
-    assert len(result["counts"]) == 10
+    # 13 fb_clk rises, of which the first SETTLE_PERIODS - 1 are skipped
+    assert len(result["counts"]) == 13 - divider.SETTLE_PERIODS
     assert result["high"] == pytest.approx(9e-9)
     assert result["low"] == pytest.approx(3e-9)
     assert result["supply"] == pytest.approx(50e-6)
