@@ -12,7 +12,7 @@
 * Operating point
 .param fin=1.5g divide=16
 .param p0=0 p1=0 p2=0 p3=0 div_ext=1
-.param settle_periods=2 measure_periods=3
+.param settle_periods=3 measure_periods=3
 .param edge={0.2/fin} stop={(settle_periods+measure_periods+2)*divide/fin}
 
 * Supplies, the divider on its own source

@@ -91,7 +91,9 @@ def synthesise(folder, files):
     """Cell count of the controller in Yosys, None on a latch, a check finding or a crash."""
     script = (f"read_slang {' '.join(str(path) for path in files)} --top pll_ctrl; "
               "synth -top pll_ctrl; check -assert; stat")
-    environment = dict(os.environ, TMPDIR=str(folder))
+    # Yosys hung on ABC's completion with its temporary files in the run folder, so they go
+    # to /tmp, where their paths are short
+    environment = dict(os.environ, TMPDIR="/tmp")
     log_path = folder / "synth.log"
     with open(log_path, "w") as log:
         result = subprocess.run(["yosys", "-p", script], cwd=folder, stdout=log,

@@ -18,9 +18,9 @@ VCTRL_LEVELS = (0.6, 0.9, 1.2)
 ICP_CODES = (0, 7)
 PHASE_STEP = 150e-12
 PHASES = (-3 * PHASE_STEP, -PHASE_STEP, PHASE_STEP, 3 * PHASE_STEP)
-# The bias currents come from bench sources, so the operating point starts every bias node at
-# its level and a few cycles settle the switching nodes
-BIAS_CYCLES = 12
+# The bias currents come from bench sources, but the operating point can leave ib_cp 2 mV off,
+# which its 11 pF of unit gates take about 9 cycles a time constant to recover
+BIAS_CYCLES = 30
 IB_CP_DRIFT = 0.1e-3
 PRESET_CYCLES = 2
 RELAX_CYCLES = 4
@@ -185,10 +185,15 @@ def deck(header, netlist, vdd, segments, total, skew, folder):
             end = start + PRESET_CYCLES * PERIOD
             preset += [(start, 0.0), (start + 1e-9, 1.0), (end, 1.0), (end + 1e-9, 0.0)]
     lines.append(f"vpreset preset 0 {pwl(preset)}")
+    # The integrator is shorted for the operating point. With a 1e15 ohm bleed instead, the
+    # source's DC current left about 1e5 V on it, and in a run whose operating point needed
+    # true gmin stepping it drifted by 0.66 uA
     lines.append("* net charge that the control voltage source takes")
     lines.append("fcharge 0 qctl vctl 1")
     lines.append(f"cq qctl 0 {CHARGE_CAPACITANCE:g}")
-    lines.append("rq qctl 0 1e15")
+    lines.append("sqstart qctl 0 qstart 0 charge_start")
+    lines.append("vqstart qstart 0 pwl(0 1 1p 1 2p 0)")
+    lines.append(".model charge_start sw(vt=0.5 vh=0.1 ron=1 roff=1e16)")
     lines.append("spreset vctrl vint preset 0 preset_switch")
     lines.append(".model preset_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e16)")
 

@@ -206,8 +206,10 @@ Reset held from time zero
 Divider runs longer than their measurement
    The divider deck's settle_periods and measure_periods stayed at the hand-run values 3 and 8,
    so every case ran 13 fb_clk periods while the bench read 3 and 4. The bench now writes its
-   own counts into the deck, 2 and 3 periods, and a run at tt, -40 °C fell from 605 to 311 s of
-   CPU (runs lead.vcodiv_tt, lead.div7), every count still exact.
+   own counts into the deck. With 2 settling and 3 measured periods a run at tt, -40 °C fell
+   from 605 to 311 s of CPU (runs lead.vcodiv_tt, lead.div7), but in a whole run at ff_cold,
+   125 °C the first counted period of N = 16 at 1.5 GHz held 8 cycles, because the swallow
+   stage had not yet settled from its start. The bench settles over 3 periods and measures 3.
 
 Real-number model
 -----------------
@@ -440,19 +442,28 @@ ib_cp still settling in the loop-level pump bench
    4.2, 9.5, -36.2, -18.0, 56.5 and -14.3 ps, against -1.8, 10.0, -31.4, -16.3, 10.4 and
    -4.4 ps from the sources (run lead.pump_tt3), so the bias cell's own ripple and slow servo
    move the case after the step to vctrl = 1.2 V by 46 ps. The spur bench keeps the bias cell,
-   because its ripple on ib_cp at the reference rate is part of the spur.
+   because its ripple on ib_cp at the reference rate is part of the spur. The settling was
+   later cut to 12 cycles, which passed the check at every corner until the integrator below
+   changed the circuit. The operating point at ff_cold then came out of dynamic gmin stepping
+   with ib_cp at 632.0 mV instead of 630.2 mV, recovering with a time constant of about
+   9 cycles, and ib_cp moved 0.37 mV in the check (run lead.pump_ffc2). The bench now settles
+   over 30 cycles, which costs little because unmeasured cycles need about a fifth of the
+   time points of a measured one.
 
 Net charge read from integ() of the held control voltage
    The loop-level pump bench holds vctrl with a source, whose current is a train of spikes at
-   the C_prop reset and the pump pulses. Integrating that current after the run with integ()
-   put the zero at vctrl = 1.2 V, icp = 0 at 172.9, 50.8 and 23.3 ps with grids of 50, 20 and
-   10 ps (runs lead.pump_g50, lead.pump_tt4, lead.pump_g10, tt, extracted pump). A
-   current-controlled source into 1 pF now integrates the charge with the simulator's own steps.
-   With it, the three icp = 0 zeros agree within 4 ps at grids of 5, 10, 20, 30 and 40 ps
-   (scratch decks cut from the tt run to its 48 icp = 0 cycles), so the grid is now 40 ps and a
-   run takes about 3.6 min of CPU instead of 4.8. The pulse window of the grid now follows the
-   corner's detector delay, because the fixed window ended 0.7 ns after the detector edges at
-   ss_hot, where ref_pfd lags by 2.97 ns.
+   the C_prop reset and the pump pulses. Integrating that current after the run with integ() put
+   the zero at vctrl = 1.2 V, icp = 0 at 172.9, 50.8 and 23.3 ps with grids of 50, 20 and 10 ps
+   (runs lead.pump_g50, lead.pump_tt4, lead.pump_g10, tt, extracted pump). A current-controlled
+   source into 1 pF now integrates the charge with the simulator's own steps, shorted by a
+   switch for the operating point. With a 1e15 ohm bleed in place of the switch, the source's DC
+   current left about 1e5 V on the integrator, and in the ff_cold run of the whole run of commit
+   8ae3580, whose operating point needed true gmin stepping, the integrator drifted by 0.66 µA
+   and the zeros read 1.1 ns. With the integrator, the three icp = 0 zeros agree within 4 ps at
+   grids of 5, 10, 20, 30 and 40 ps (scratch decks cut from the tt run to its 48 icp = 0
+   cycles), so the grid is now 40 ps and a run takes about 3.6 min of CPU instead of 4.8. The
+   pulse window of the grid now follows the corner's detector delay, because the fixed window
+   ended 0.7 ns after the detector edges at ss_hot, where ref_pfd lags by 2.97 ns.
 
 static_phase_mismatch, attempt 1
    The pump bench gives 30.6 ps at tt without mismatch, but 163.4 ps in one of 20 mismatch
@@ -470,7 +481,7 @@ static_phase_mismatch, attempt 2
    skew in one sample with the pump's mismatch turned off) and the 1.2 V case after the step of
    vctrl, which the extracted pump makes more sensitive than the schematic.
    With the net charge integrated by the circuit (see the note on integ() above) the 20
-   samples give 20.8 to 132.6 ps and 28.2 ps without mismatch (run lead.pump_q40mc, extracted
+   samples give 20.7 to 132.5 ps and 28.4 ps without mismatch (run lead.pump_mc3, extracted
    pump, tt), so the row is met. Most of the 160 ps of attempt 2 was the integration error at
    vctrl = 1.2 V.
 
