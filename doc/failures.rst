@@ -211,6 +211,14 @@ Divider runs longer than their measurement
    125 °C the first counted period of N = 16 at 1.5 GHz held 8 cycles, because the swallow
    stage had not yet settled from its start. The bench settles over 3 periods and measures 3.
 
+Yosys hung in ABC
+   In the whole run of commit 8ae3580 the logic bench's synthesis and the same step in the logic
+   fault's copy both stopped in ABC: yosys-abc had written its output and waited for the next
+   command while Yosys waited for its completion line, until the bench's 15-minute time-out.
+   Their temporary files were in the run folder. The bench now gives Yosys TMPDIR=/tmp, as the
+   machine's notes ask; three runs by hand with the long folder path did not hang, so the cause
+   was not reproduced.
+
 Real-number model
 -----------------
 
