@@ -216,8 +216,9 @@ Yosys hung in ABC
    fault's copy both stopped in ABC: yosys-abc had written its output and waited for the next
    command while Yosys waited for its completion line, until the bench's 15-minute time-out.
    Their temporary files were in the run folder. The bench now gives Yosys TMPDIR=/tmp, as the
-   machine's notes ask; three runs by hand with the long folder path did not hang, so the cause
-   was not reproduced.
+   PDK and tool notes of this machine (know-how, Other tools) ask. Three runs by hand with the
+   same folder path did not hang, so the cause was not reproduced, and the whole run of commit
+   e055aaa passed both.
 
 Real-number model
 -----------------
@@ -510,7 +511,11 @@ Whole run over the hour
    ib_cp still gates it), about 13 min of CPU; a whole run with it was not made. With 12 cycles the pump bench gave 50.8 ps at tt,
    45.7 ps at ss_hot and 34.7 ps at ff_cold (runs lead.pump_tt4, lead.pump_ss_hot,
    lead.pump_ff_cold, extracted pump), against 31.4, 59.8 and 38.1 ps in the CI run, with
-   ib_cp still within the check at every corner.
+   ib_cp still within the check at every corner. The whole CI run of that commit (7f64b9d) took
+   62 minutes. The benches were then made faster at their causes (the notes on the divider's
+   periods, the model's Newton iterations and the pump bench's integrator), and the whole run
+   of commit e055aaa took 55.5 minutes: the spec group 48.5 minutes, with the loop at ff_cold
+   its longest run at 32.8 minutes, and the faults 6.7 minutes.
 
 Rows not met yet
 ----------------

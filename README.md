@@ -98,9 +98,9 @@ noise and flow benches are not built yet and stand in `signoff/pending` with eve
 | cal_high (project) | 855.4 MHz, ss_hot -40 °C | 800 MHz or more | schematic | vco | met |
 | cal_overlap (project) | 1.66%, ff_cold 125 °C (2.88% ss_hot, 3.55% tt) | 3% or more | schematic | vco | pending |
 | divider_count (project) | 0 at every corner and both temperature ends | 0 | schematic | divider | met |
-| static_phase | 59.8 ps at ss_hot (31.4 tt, 38.1 ff_cold) | 150 ps or less | extracted pump | pump | met |
-| static_phase_mismatch | 160.0 ps in sample 3, 1 of 20 above 150 ps (others 36.1 to 140.9) | 150 ps or less | extracted pump | pump, 20 samples at tt | pending |
-| pump_static_phase (signoff/pump.toml) | met at every corner; 84.6 ps at ff_cold (75.3 tt, 43.5 ss_hot) in lead.cell_* | 150 ps or less | extracted pump | pump_cell | met |
+| static_phase | 33.4 ps at ss_hot (28.4 tt, 28.4 ff_cold) | 150 ps or less | extracted pump | pump | met |
+| static_phase_mismatch | 132.5 ps in sample 3 (20 samples from 20.7 to 132.5) | 150 ps or less | extracted pump | pump, 20 samples at tt | met |
+| pump_static_phase (signoff/pump.toml) | 84.6 ps at ff_cold (75.3 tt, 43.5 ss_hot) | 150 ps or less | extracted pump | pump_cell | met |
 | reference_spur | -51.3 dBc at ff_cold (-53.8 tt, -70.9 ss_hot) | -35 dBc or less | extracted pump | spur | met |
 | kvco (project) | 421.3 MHz/V ss_hot to 815.0 MHz/V ff_cold (605.4 tt) | 279 to 913 MHz/V | schematic | spur | met |
 | leakage (project) | 0.135 nA at ss_hot (0.008 tt, 0.005 ff_cold) | 0.5 nA or less | extracted pump | spur | met |
@@ -123,16 +123,16 @@ noise and flow benches are not built yet and stand in `signoff/pending` with eve
 | logic_unknown_outputs | 0 | 0 | RTL | logic | met |
 | logic_unreachable_flagged | 1 | 1 | RTL and model | logic | met |
 
-The figures above come from the whole CI run of commit b61be88 (`make test` on a clean clone,
-63 minutes, over the hour that a run may take) except pump_static_phase, whose runs are named.
-"Extracted pump" means the pump's extracted layout with every other block a schematic; the model
-rows use parameters measured on the same netlists. After that run the pump bench's settling
-before the first case went from 24 to 12 reference cycles, to bring a whole run nearer the hour; the single runs named in
-doc/failures.rst check that bench, and the figures above were not rerun in a whole run.
+The figures above come from the whole CI run of commit e055aaa (`make test` on a clean clone,
+55.5 minutes: the spec group of signoff/pll.toml 48.5 minutes, its faults 6.7 minutes, with
+signoff/pump.toml beside it). "Extracted pump" means the pump's extracted layout with every
+other block a schematic; the model rows use parameters measured on the same netlists. Signoff's
+own table (spec/table.md) words these rows as met or missed "on the schematic"; the Source
+column here names the netlists that each bench ran.
 
 The loop bench locks from the controller's own codes: band 4 and icp 1 at tt, band 7 and icp 4
-at ss_hot, band 0 and icp 0 at ff_cold. Its wall time in the CI run was 22.0 min at tt, 18.7 min
-at ss_hot and 25.7 min at ff_cold (29.8, 25.8 and 35.5 min of CPU).
+at ss_hot, band 0 and icp 0 at ff_cold. Its wall time in the CI run was 26.8 min at tt, 23.2 min
+at ss_hot and 32.8 min at ff_cold, the longest run of the whole run.
 
 ![Tuning curves at tt](doc/plots/tuning_tt.png)
 ![Lock transient at tt](doc/plots/lock_tt.png)
