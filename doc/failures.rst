@@ -216,7 +216,7 @@ Yosys hung in ABC
    fault's copy both stopped in ABC: yosys-abc had written its output and waited for the next
    command while Yosys waited for its completion line, until the bench's 15-minute time-out.
    Their temporary files were in the run folder. The bench now gives Yosys TMPDIR=/tmp, as the
-   PDK and tool notes of this machine (know-how, Other tools) ask. Three runs by hand with the
+   machine's tool notes ask (Know-how for this machine, Other tools). Three runs by hand with the
    same folder path did not hang, so the cause was not reproduced, and the whole run of commit
    e055aaa passed both.
 
