@@ -91,8 +91,8 @@ def synthesise(folder, files):
     """Cell count of the controller in Yosys, None on a latch, a check finding or a crash."""
     script = (f"read_slang {' '.join(str(path) for path in files)} --top pll_ctrl; "
               "synth -top pll_ctrl; check -assert; stat")
-    # Yosys hung on ABC's completion with its temporary files in the run folder, so they go
-    # to /tmp, where their paths are short
+    # Yosys once hung on ABC's completion with its temporary files in the run folder, so they
+    # go to /tmp, as the machine's tool notes ask
     environment = dict(os.environ, TMPDIR="/tmp")
     log_path = folder / "synth.log"
     with open(log_path, "w") as log:

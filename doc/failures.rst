@@ -207,9 +207,10 @@ Divider runs longer than their measurement
    The divider deck's settle_periods and measure_periods stayed at the hand-run values 3 and 8,
    so every case ran 13 fb_clk periods while the bench read 3 and 4. The bench now writes its
    own counts into the deck. With 2 settling and 3 measured periods a run at tt, -40 °C fell
-   from 605 to 311 s of CPU (runs lead.vcodiv_tt, lead.div7), but in a whole run at ff_cold,
-   125 °C the first counted period of N = 16 at 1.5 GHz held 8 cycles, because the swallow
-   stage had not yet settled from its start. The bench settles over 3 periods and measures 3.
+   from 605 to 311 s of CPU (runs lead.vcodiv_tt, lead.div7, schematic), but in the whole run of
+   commit 8ae3580 the first counted period of N = 16 at 1.5 GHz held 8 cycles at ff_cold, 125
+   °C, so the divider had not left its start-up state after 2 periods. The bench settles over 3
+   periods and measures 3, as the whole run of commit e055aaa shows with every count exact.
 
 Yosys hung in ABC
    In the whole run of commit 8ae3580 the logic bench's synthesis and the same step in the logic
@@ -244,7 +245,7 @@ Newton iterations below the resolution of time
    milliseconds a double of absolute time cannot resolve that, so most calls ran to the limit of
    40 iterations (11.5 a call over a 5 ms ramp) and a 20 ms ramp took 23 to 30 s. The iteration
    now also stops on a step under 1e-18 s. Three ramps gave identical figures and traces, in 9
-   to 10 s each.
+   to 10 s each (model harness run by hand on the parameters of run lead.model_ss_hot).
 
 Icarus 13 differences
    A package variable connected to a port read 0, ``break`` did not leave a loop inside a block
