@@ -4,7 +4,7 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: setup unit loop model logic test pending times plots decks clean layout layout-plot lead-step crossings flow
+.PHONY: setup unit loop loop-full model logic test pending times plots decks clean layout layout-plot lead-step crossings flow
 
 # Python environment for the benches and tests
 setup: $(VENV)/.ready
@@ -19,9 +19,17 @@ $(VENV)/.ready: requirements.txt
 unit: setup
 	$(PYTHON) -m pytest -q tests
 
-# Closed loop on transistors at the typical corner
-loop: setup
+# Closed loop at the typical corner: the settling run with the oscillator and divider stand-in,
+# then the whole core on transistors from the lock point
+loop: setup layout
 	signoff sim signoff/pll.toml loop --corner tt
+
+# The whole core on transistors for 60 reference cycles from the lag step, at every corner
+FULL_CORNERS := tt ss_hot ff_cold
+loop-full: setup layout
+	for corner in $(FULL_CORNERS); do \
+		signoff sim $(EXTRA) loop_full --corner $$corner --out build/signoff/loop_full_$$corner || exit 1; \
+	done
 
 # Model bench (characterisation, calibration, loop figures and ramps) at the typical corner
 model: setup
@@ -40,13 +48,13 @@ decks: setup
 	$(PYTHON) tools/write_decks.py
 
 # Everything CI runs
-# The pump's run is short and goes beside the loop's, its log printed when both are done
+# The two configurations run one after the other, so that each has every core and no more
+# simulations run than the machine has cores
 test: unit layout
 	mkdir -p build
-	signoff run signoff/pump.toml > build/pump_signoff.log 2>&1 & pump_job=$$!; \
-	signoff run signoff/pll.toml; pll=$$?; \
-	wait $$pump_job; pump=$$?; \
-	cat build/pump_signoff.log; \
+	@date +%s > build/test_start
+	$(PYTHON) tools/timed.py --record build/signoff/pump.usage.json signoff run signoff/pump.toml; pump=$$?; \
+	$(PYTHON) tools/timed.py --record build/signoff/pll.usage.json signoff run signoff/pll.toml; pll=$$?; \
 	$(MAKE) --no-print-directory pending times; \
 	echo "signoff/pump.toml exit $$pump, signoff/pll.toml exit $$pll"; \
 	[ $$pump -eq 0 ] && [ $$pll -eq 0 ]
@@ -56,8 +64,8 @@ pending:
 	@cat signoff/pending
 
 times: setup
-	@$(PYTHON) tools/bench_times.py build/signoff/pump
-	@$(PYTHON) tools/bench_times.py build/signoff/pll
+	@$(PYTHON) tools/bench_times.py build/signoff/pump build/signoff/pll \
+		$$([ -f build/test_start ] && echo --wall $$(( $$(date +%s) - $$(cat build/test_start) )))
 
 # PNGs in doc/plots from the last whole run
 RUNS := build/signoff/pll/spec
@@ -65,7 +73,7 @@ plots: setup
 	$(PYTHON) tools/plot_tuning.py $(RUNS)/vco/tt_temp_-40/tuning.csv doc/plots/tuning_tt.png "Tuning curves at tt, -40 C, kv = 10 (schematic, vco bench)"
 	$(PYTHON) tools/plot_tuning.py $(RUNS)/vco/ss_hot_temp_125/tuning.csv doc/plots/tuning_ss_hot.png "Tuning curves at ss_hot, 125 C, kv = 10 (schematic, vco bench)"
 	$(PYTHON) tools/plot_tuning.py $(RUNS)/vco/ff_cold_temp_-40/tuning.csv doc/plots/tuning_ff_cold.png "Tuning curves at ff_cold, -40 C, kv = 10 (schematic, vco bench)"
-	$(PYTHON) tools/plot_lock.py $(RUNS)/loop/tt/lock.csv doc/plots/lock_tt.png "Lock from a 1.25 ns lag, N = 16, tt, schematic (loop bench)"
+	$(PYTHON) tools/plot_lock.py $(RUNS)/loop/tt/lock.csv doc/plots/lock_tt.png "Settling run from a 1.25 ns lag, N = 16, tt, oscillator and divider stand-in (loop bench)"
 	$(PYTHON) tools/plot_noise.py $(RUNS)/noise/tt/phase_noise.csv --corner tt --out doc/plots/phase_noise.png
 
 # Pump layout from the Magic script, and its picture

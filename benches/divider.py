@@ -4,7 +4,6 @@
 import re
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -18,9 +17,13 @@ ROOT = spicerun.ROOT
 TEMPLATE = ROOT / "benches/divider.spice"
 DIVIDES = (12, 13, 14, 15, 16)
 FREQUENCIES = (0.5e9, 1.5e9)
-SETTLE_PERIODS = 3
-MEASURE_PERIODS = 3
-WORKERS = 2
+# The first fb_clk rise after the start comes within one period, and every period from it on
+# counts N (runs base/divider at tt, -40 and 125 C, schematic). Each case runs to a quarter
+# period past the last measured rise.
+SETTLE_PERIODS = 1
+MEASURE_PERIODS = 2
+GUARD_PERIODS = 0.25
+STEPS_PER_CYCLE = 50
 CELLS = ("obuf", "dmc23", "divctl")
 COLUMNS = ("v(clk_vco)", "v(fb_clk)", "i(vdd_div)")
 
@@ -45,8 +48,11 @@ def divider_pins(divide):
     return pins
 
 
-def case_deck(template, header, netlist, divide, frequency):
-    """The hand-run deck set to one case, on the corner's header and cell netlist."""
+def case_deck(template, header, netlist, divide, frequency, periods=(SETTLE_PERIODS, MEASURE_PERIODS)):
+    """The hand-run deck set to one case, on the corner's header and cell netlist.
+
+    periods holds the settling and measured fb_clk periods, which set the run's length.
+    """
     lines = []
     found = {"lib": 0, "divider": 0, "point": 0, "pins": 0, "periods": 0}
     for line in template.splitlines():
@@ -61,14 +67,14 @@ def case_deck(template, header, netlist, divide, frequency):
                 found["divider"] += 1
             elif name not in CELLS:
                 raise measure.MeasurementError(f"the divider deck includes an unknown file: {line}")
-        elif stripped.startswith(".temp") or re.match(r"\.param\s+vdd\s*=", stripped):
+        elif stripped.startswith((".temp", ".meas")) or re.match(r"\.param\s+vdd\s*=", stripped):
             continue
         elif re.match(r"\.param\s+fin\s*=", stripped):
             lines.append(f".param fin={frequency:.6g} divide={divide}")
             found["point"] += 1
         elif re.match(r"\.param\s+settle_periods\s*=", stripped):
-            # the run ends two periods after the measured ones, so these set its length
-            lines.append(f".param settle_periods={SETTLE_PERIODS} measure_periods={MEASURE_PERIODS}")
+            # the run ends a quarter period after the measured ones, so these set its length
+            lines.append(f".param settle_periods={periods[0]} measure_periods={periods[1]}")
             found["periods"] += 1
         elif re.match(r"\.param\s+p0\s*=", stripped):
             pins = divider_pins(divide)
@@ -80,6 +86,31 @@ def case_deck(template, header, netlist, divide, frequency):
         if count != 1:
             raise measure.MeasurementError(f"the divider deck has {count} {key} lines, one expected")
     return "\n".join(lines) + "\n"
+
+
+def frequency_deck(template, header, netlist, vdd, frequency, divides, names):
+    """Every divide ratio at one input frequency, one transient each in one ngspice process.
+
+    Each run starts from its own operating point, as a run of its own would. names holds the
+    wrdata file of each ratio.
+    """
+    lines = case_deck(template, header, netlist, divides[0], frequency).splitlines()
+    if ".control" not in lines or ".endc" not in lines:
+        raise measure.MeasurementError("the divider deck has no control section")
+    lines = lines[:lines.index(".control")] + lines[lines.index(".endc") + 1:]
+    if lines[-1].strip().lower() != ".end":
+        raise measure.MeasurementError("the divider deck does not close with .end")
+
+    step = 1 / (STEPS_PER_CYCLE * frequency)
+    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    for divide, name in zip(divides, names):
+        stop = (SETTLE_PERIODS + MEASURE_PERIODS + GUARD_PERIODS) * divide / frequency
+        for pin, level in divider_pins(divide).items():
+            control.append(f"alter vc_{pin} dc={level * vdd:g}")
+        control += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
+                    f"wrdata {name} " + " ".join(COLUMNS), "destroy all"]
+    control += ["quit", ".endc"]
+    return "\n".join(lines[:-1] + control + [".end"]) + "\n"
 
 
 def period_counts(feedback_rises, clock_rises, settle, periods):
@@ -147,34 +178,55 @@ def measure_case(path, vdd):
     return analyse(measure.read_wrdata(path, COLUMNS), vdd)
 
 
-def run_case(env, template, divide, frequency):
-    tag = f"n{divide}_f{int(round(frequency / 1e6))}"
-    folder = env["dir"] / tag
+def case_tag(divide, frequency):
+    return f"n{divide}_f{int(round(frequency / 1e6))}"
+
+
+def run_case(env, template, divide, frequency, periods):
+    """One case on its own, for a case whose first fb_clk rise came too late for its series."""
+    folder = env["dir"] / case_tag(divide, frequency)
     folder.mkdir(parents=True, exist_ok=True)
-    deck = case_deck(template, env["header"], env["netlist"], divide, frequency)
+    deck = case_deck(template, env["header"], env["netlist"], divide, frequency, periods)
     spicerun.run(deck, folder, "divider")
-    return tag, measure_case(folder / "divider.dat", env["vdd"])
+    return measure_case(folder / "divider.dat", env["vdd"])
+
+
+def run_frequency(env, template, frequency):
+    """Every divide ratio at one frequency in one ngspice process. Returns {divide: result}."""
+    folder = env["dir"] / f"f{int(round(frequency / 1e6))}"
+    folder.mkdir(parents=True, exist_ok=True)
+    names = [f"{case_tag(divide, frequency)}.dat" for divide in DIVIDES]
+    deck = frequency_deck(template, env["header"], env["netlist"], env["vdd"], frequency, DIVIDES, names)
+    spicerun.run(deck, folder, "divider")
+    results = {}
+    for divide, name in zip(DIVIDES, names):
+        try:
+            results[divide] = measure_case(folder / name, env["vdd"])
+        except measure.MeasurementError as error:
+            # Repeat a case that ended short with two more periods, and fail on anything else
+            if "periods after settling" not in str(error):
+                raise
+            progress(f"{case_tag(divide, frequency)}: {error}, repeated with a longer run")
+            results[divide] = run_case(env, template, divide, frequency,
+                                       (SETTLE_PERIODS, MEASURE_PERIODS + 2))
+    return results
 
 
 def main():
     env = spicerun.bench_environment()
     progress(f"divider bench at {env['corner']}, vdd = {env['vdd']} V, run folder {env['dir']}")
     template = TEMPLATE.read_text()
-    cases = [(divide, frequency) for frequency in FREQUENCIES for divide in DIVIDES]
 
-    # Run every case, two at a time
-    progress(f"{len(cases)} cases on {WORKERS} workers")
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        futures = {case: pool.submit(run_case, env, template, *case) for case in cases}
-        results = {}
-        for case, future in futures.items():
-            tag, result = future.result()
-            results[case] = result
-            progress(f"{tag}: counts {' '.join(str(c) for c in result['counts'])}")
+    # Run every ratio at each frequency, one ngspice process a frequency
+    results = {}
+    for frequency in FREQUENCIES:
+        for divide, result in run_frequency(env, template, frequency).items():
+            results[(divide, frequency)] = result
+            progress(f"{case_tag(divide, frequency)}: counts {' '.join(str(c) for c in result['counts'])}")
 
     # Per-case figures
     for (divide, frequency), result in results.items():
-        tag = f"n{divide}_f{int(round(frequency / 1e6))}"
+        tag = case_tag(divide, frequency)
         errors = np.abs(np.asarray(result["counts"]) - divide)
         measure.print_figure(f"count_error_{tag}", float(np.max(errors)))
         measure.print_figure(f"fb_high_{tag}_ns", result["high"] * 1e9)

@@ -12,8 +12,8 @@
 * Operating point
 .param fin=1.5g divide=16
 .param p0=0 p1=0 p2=0 p3=0 div_ext=1
-.param settle_periods=3 measure_periods=3
-.param edge={0.2/fin} stop={(settle_periods+measure_periods+2)*divide/fin}
+.param settle_periods=1 measure_periods=2
+.param stop={(settle_periods+measure_periods+0.25)*divide/fin}
 
 * Supplies, the divider on its own source
 vdd_div vdd_div 0 {vdd}
@@ -21,9 +21,14 @@ vdd_obuf vdd_obuf 0 {vdd}
 vdd_bench vbench 0 {vdd}
 
 * Ring phases 120 degrees apart, ring-like edges through 200 ohm into the ring's node load
-vsrc0 src0 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/fin-edge} {1/fin})
-vsrc1 src1 0 pulse(0 {vdd} {1/(3*fin)} {edge} {edge} {0.5/fin-edge} {1/fin})
-vsrc2 src2 0 pulse(0 {vdd} {2/(3*fin)} {edge} {edge} {0.5/fin-edge} {1/fin})
+* Each phase rises over a fifth of a cycle, stays high to half a cycle and falls over a fifth.
+* Behavioural sources are used because they set no breakpoints: pulse sources would add about
+* 40 steps a cycle at the corners of their edges.
+.func cycle_part(t) {t*fin-floor(t*fin)}
+.func phase(x) {x < 0.2 ? x/0.2 : (x < 0.5 ? 1 : (x < 0.7 ? 1-(x-0.5)/0.2 : 0))}
+bsrc0 src0 0 v={vdd*phase(cycle_part(time))}
+bsrc1 src1 0 v={time < 1/(3*fin) ? 0 : vdd*phase(cycle_part(time-1/(3*fin)))}
+bsrc2 src2 0 v={time < 2/(3*fin) ? 0 : vdd*phase(cycle_part(time-2/(3*fin)))}
 rsrc0 src0 ph0 200
 rsrc1 src1 ph1 200
 rsrc2 src2 ph2 200

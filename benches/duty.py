@@ -22,9 +22,10 @@ CONTROL_RANGE = (0.6, 1.2)
 BAND_STEP = 1.118
 RELATIVE_GAIN = 0.8
 ATTEMPTS = 4
-# The duty is read after SETTLE, well after the ring's start, and must agree with the window
-# before it
-SETTLE = 150e-9
+# The duty is read after SETTLE and must agree with the window before it. After 40 ns it reads
+# within 0.04 points of a 150 ns settle (runs h_osc/duty_tt1 and duty_ff1 against 150 ns runs
+# at tt and ff_cold, schematic).
+SETTLE = 40e-9
 MEASURE_CYCLES = 16
 SETTLED_PCT = 0.3
 STEPS_PER_CYCLE = 50

@@ -232,7 +232,9 @@ def run_flow(work, log_path):
     """Run flow/run.sh into work, echoing its progress lines."""
     expired = threading.Event()
     with open(log_path, "w") as log:
+        # Use one core, as signoff counts one for each bench run
         process = subprocess.Popen(["bash", str(FLOW / "run.sh"), str(work)], cwd=ROOT,
+                                   env=os.environ | {"NUM_CORES": "1"},
                                    stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
 
         # Stop the whole flow at the bench's limit, whatever step it is in
@@ -346,13 +348,13 @@ def main():
         print("# flow's final report (both corners in one session): "
               + ", ".join(f"{label} {count}" for label, count in final.items()), flush=True)
 
-        # Time each corner alone, both at once on one core each
+        # Time each corner alone, one after the other
         timing = folder / "timing"
         timing.mkdir(exist_ok=True)
         print(f"# timing the routed block at {' and '.join(libraries)}, one corner loaded",
               flush=True)
         start, used = time.monotonic(), resource.getrusage(resource.RUSAGE_CHILDREN)
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=1) as pool:
             runs = {corner: pool.submit(time_corner, corner, liberty, results, timing)
                     for corner, liberty in libraries.items()}
             texts = {corner: run.result() for corner, run in runs.items()}

@@ -3,7 +3,6 @@
 
 import resource
 import sys
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -30,7 +29,6 @@ RAIL_BAND = 0.1
 # A bypassed clk_out edge follows its ref_clk edge by the receiver, gate, select and driver
 LAG_RANGE = (0.0, 2.0e-9)
 MAX_STEP = 25e-12
-WORKERS = 1
 
 # Sweep schedule in reference periods: control changes as (period, signal, level), the
 # oscillator frequency plan as (period, frequency) and the bypass windows as (name, first
@@ -124,6 +122,49 @@ def phase_edges(plan, stop, offset):
             count += 1
         phase += frequency * (end - start)
     return edges
+
+
+def phase_terms(plan, stop):
+    """(start time, phase at start, frequency) of each part of a frequency plan up to stop."""
+    terms = []
+    phase = 0.0
+    for index, (start, frequency) in enumerate(plan):
+        end = plan[index + 1][0] if index + 1 < len(plan) else stop
+        terms.append((start, phase, frequency))
+        phase += frequency * (end - start)
+    return terms
+
+
+def phase_at(time, terms):
+    """Oscillator phase in cycles at time, from phase_terms."""
+    start, phase, frequency = [term for term in terms if term[0] <= time][-1]
+    return phase + frequency * (time - start)
+
+
+def phase_source(name, node, plan, stop, offset, vdd, edge):
+    """A behavioural source for one ring phase, the same waveform as pwl() of phase_edges().
+
+    The phase is high for the first half of each cycle after offset, with ramps of edge seconds
+    centred on the crossings, and holds its first level until its first ramp. A behavioural
+    source sets no breakpoints, where a PWL source adds steps at both corners of every ramp.
+    """
+    terms = phase_terms(plan, stop)
+    edges = phase_edges(plan, stop, offset)
+    initial = 1 - edges[0][1]
+    phase = f"{terms[-1][1]:.12g}+{terms[-1][2]:.12g}*(t-{terms[-1][0]:.12g})"
+    width = f"{edge * terms[-1][2]:.12g}"
+    for index in range(len(terms) - 2, -1, -1):
+        start, origin, frequency = terms[index]
+        end = terms[index + 1][0]
+        phase = f"(t<{end:.12g} ? {origin:.12g}+{frequency:.12g}*(t-{start:.12g}) : {phase})"
+        width = f"(t<{end:.12g} ? {edge * frequency:.12g} : {width})"
+    shifted = f"{name}_phase(t)-{offset:.12g}+{name}_width(t)/2"
+    return "\n".join([
+        f".func {name}_phase(t) {{{phase}}}",
+        f".func {name}_width(t) {{{width}}}",
+        f".func {name}_cycle(t) {{{shifted}-floor({shifted})}}",
+        f"{name} {node} 0 v={{time<{edges[0][0] - edge / 2:.12g} ? {initial * vdd:g} : "
+        f"{vdd:g}*ramp({name}_cycle(time), {name}_width(time))}}"])
 
 
 def pwl(name, node, transitions, vdd, edge, initial=0):
@@ -278,10 +319,10 @@ def sweep_deck(env, data):
 
     # Drive the ring phases, ph2 a third and ph1 two thirds of a cycle behind ph0
     plan = [(ref_edge(period) if period else 0.0, frequency) for period, frequency in SWEEP_PLAN]
+    lines.append(".func ramp(cycle, width) {cycle < width ? cycle/width : (cycle < 0.5 ? 1 : "
+                 "(cycle < 0.5+width ? 1-(cycle-0.5)/width : 0))}")
     for name, offset in (("ph0", 0.0), ("ph1", 2 / 3), ("ph2", 1 / 3)):
-        edges = phase_edges(plan, stop, offset)
-        initial = 1 - edges[0][1]
-        lines.append(pwl(f"v{name}", f"{name}_src", edges, vdd, PHASE_EDGE, initial))
+        lines.append(phase_source(f"b{name}", f"{name}_src", plan, stop, offset, vdd, PHASE_EDGE))
         lines.append(f"r{name} {name}_src {name} {SOURCE_RESISTANCE:g}")
         lines.append(f"c{name} {name} 0 40f")
 
@@ -423,11 +464,9 @@ def main():
     folder = env["dir"]
     progress(f"gate bench at {env['corner']}, vdd = {env['vdd']} V, run folder {folder}")
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        sweep = pool.submit(run_sweep, env, folder / "sweep")
-        rings = [pool.submit(run_ring, env, folder / name, name) for name in RING_RUNS]
-        sweep = sweep.result()
-        failures = sweep["failures"] + sum(future.result() for future in rings)
+    # Run the sweep and the ring runs one after another
+    sweep = run_sweep(env, folder / "sweep")
+    failures = sweep["failures"] + sum(run_ring(env, folder / name, name) for name in RING_RUNS)
     checks = sweep["checks"] + len(RING_RUNS)
     progress(f"{checks} bypass checks ran, {failures} failed")
     highs = np.concatenate(sweep["highs"])

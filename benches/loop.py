@@ -7,7 +7,6 @@ import re
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
@@ -24,6 +23,7 @@ import stepfit  # noqa: E402
 
 ROOT = spicerun.ROOT
 DECK = ROOT / "benches/loop.spice"
+SETTLE_DECK = ROOT / "benches/loop_settle.spice"
 F_REF = 50e6
 PERIOD = 1 / F_REF
 DIVIDE = 16
@@ -34,22 +34,36 @@ WINDOW = (0.75, 1.05)
 FIRST_BANDS = (3, 4)
 BAND_RATIO = 1.12
 RELATIVE_GAIN = 0.6
-WORKERS = 2
+WORKERS = 1
 CODES = {"kv": oscillator.KV_DEFAULT, "cint_sel": 0}
 DESIGN_ICP = 3
 
 # Run lengths in reference cycles
-FREE_CYCLES = 4
-LOCK_CYCLES = 60
+BIAS_CYCLES = 150
+SETTLE_CYCLES = 150
+SETTLE_LEAD = 4
 LAST_CYCLES = 10
-FREQUENCY_CYCLES = 2
+FULL_CYCLES = 60
 
-# Settling run of the core without oscillator and divider
-PRESETTLE = 2.5e-6
-SLOW_FREE = {"ring", "obuf", "divider", "vco_b", "divider_b"}
-SETTLED_NODES = ("v(xcore.",)
-STEADY_RIPPLE = 5e-3
+# Every node of the bias cell must repeat to this over the last period of its settling run
 STEADY_CHANGE = 0.2e-3
+
+# Transistor run: the ring starts at t = 0 and the first feedback edge after FREE_START gets
+# the step. The divider's first period after its start can be short, and the ring's frequency
+# rises by 2% over its first 30 ns, so frequencies are read after FREQUENCY_FROM and three
+# periods go by first.
+FREE_START = 3 * PERIOD + 3e-9
+PROBE_STOP = FREE_START + PERIOD + 2e-9
+FREQUENCY_FROM = 30e-9
+REFERENCE_DELAY = 5e-9
+
+# The count windows of the last cycles are centred on the mean output phase, so the transistor
+# run must go on until its last cycles keep within this share of half an output period of
+# their mean, and ten more for the count
+COUNT_SPREAD = 0.8
+
+# The divider stand-in holds fb_clk low for three output cycles, as the model's divider does
+DIVIDER_LOW_CYCLES = 3
 
 # Start every ring phase low. A phase forced high leaves the floating band capacitors of its
 # stage at the bottom of their swing, and they take microseconds to recover.
@@ -57,15 +71,7 @@ RING_START = {"xcore.ph0": 0.0, "xcore.ph1": 0.0, "xcore.ph2": 0.0}
 
 VECTORS = ["v(ref_clk)", "v(xcore.ref_pfd)", "v(fb_clk)", "v(clk_out)", "v(vctrl)", "v(vint)",
            "i(vdd_core)"]
-
-SETTLE_DRIVERS = """\
-.subckt xtal_buffer vdd vss in out
-xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-.ends xtal_buffer
-"""
+SETTLE_VECTORS = ["v(ref_clk)", "v(xcore.ref_pfd)", "v(fb_clk)", "v(vctrl)", "v(vint)", "v(xcore.ib_cp)"]
 
 
 class Clock:
@@ -96,46 +102,6 @@ def code_bits(band, icp, kv, cint_sel):
     for bit in range(2):
         bits[f"kv{bit}"] = (kv >> bit) & 1
     return bits
-
-
-def render(env, parameters):
-    """The lock deck with its parameters set and its includes pointed at this run's files."""
-    lines = DECK.read_text().splitlines(keepends=True)
-    for name, value in parameters.items():
-        pattern = re.compile(rf"(\b{name}\s*=\s*)\S+")
-        found = [index for index, line in enumerate(lines) if line.startswith(".param") and pattern.search(line)]
-        if len(found) != 1:
-            raise spicerun.SimulationError(f"{DECK.name} sets parameter {name} {len(found)} times, not once")
-        lines[found[0]] = pattern.sub(lambda match: f"{match.group(1)}{value:.9g}", lines[found[0]])
-    text = "".join(lines)
-    levels = env.get("levels", [ROOT / "circuits/divider.spice"])
-    includes = {
-        "header.spice": [env["header"]],
-        "cells.spice": [env["netlist"]],
-        "../circuits/divider.spice": levels,
-        "../circuits/pll_core.spice": [env.get("core", ROOT / "circuits/pll_core.spice")],
-    }
-    for name, paths in includes.items():
-        line = f".include {name}\n"
-        if line not in text:
-            raise spicerun.SimulationError(f"{DECK.name} does not include {name}")
-        text = text.replace(line, "".join(f".include {path}\n" for path in paths))
-    return text
-
-
-def write_state(env, state, preset):
-    """Initial conditions of a loop run: settled core nodes, ring start and preset."""
-    initial = dict(env.get("start_nodes") or RING_START)
-    initial.update({"vctrl": preset, "vint": preset})
-    initial.update(state)
-    lines = ["* Initial conditions of the loop runs"]
-    lines += [f".ic v({node})={value:.6g}" for node, value in initial.items()]
-    (env["dir"] / "state.spice").write_text("\n".join(lines) + "\n")
-
-
-def run_loop(env, name, parameters):
-    spicerun.run(render(env, parameters), env["dir"], name)
-    return measure.read_wrdata(env["dir"] / "waves.txt", VECTORS)
 
 
 # Preset by the controller's rules
@@ -256,8 +222,9 @@ def band_estimate(frequencies):
     return estimate
 
 
-def choose_preset(env, workers):
-    """Band, pump code and preset vctrl as the controller would set them at N = 16.
+def choose_codes(env, workers):
+    """Band, pump code, preset vctrl and the oscillator samples as the controller would see them
+    at N = 16.
 
     The band search and the gain trim run on oscillator runs with vctrl forced, as counts over
     COUNT_CYCLES reference periods. The preset comes from the quadratic through the chosen
@@ -296,130 +263,390 @@ def choose_preset(env, workers):
     preset, gain = preset_voltage(samples, TARGET)
     progress(f"trim counts {low} and {high}, icp {icp}; preset vctrl {preset:.4f} V, "
              f"oscillator gain {gain / 1e6:.0f} MHz/V there")
-    return band, icp, preset, gain
+    return {"band": band, "icp": icp, "preset": preset, "gain": gain, "samples": samples}
 
 
-# Settled start
-
-def settle_core(path):
-    """The core without oscillator and divider, as subcircuit pll_settle."""
-    lines = []
-    for line in Path(path).read_text().splitlines():
-        words = [word for word in line.split() if "=" not in word]
-        if line.lower().startswith("x") and words and words[-1] in SLOW_FREE:
-            continue
-        lines.append(line.replace("pll_core", "pll_settle"))
-    return "\n".join(lines) + "\n"
+def choose_preset(env, workers):
+    """Band, pump code, preset vctrl and oscillator gain there, as the controller would set them."""
+    codes = choose_codes(env, workers)
+    return codes["band"], codes["icp"], codes["preset"], codes["gain"]
 
 
-def settled_state(env, codes, preset):
-    """Node voltages of the reference side, pump and vccs after they have settled.
+def codes_from_table(params):
+    """Band, pump code, preset and oscillator samples from the characterisation's own table.
 
-    Runs the core without oscillator and divider, so that its time steps are long, with vctrl
-    and vint forced to the preset and the detector off. A node is returned when it is steady
-    over the last reference period and its mean moved little from the period before. Slow
-    nodes (the idle C_int segment's follower) are left to the loop run's operating point.
+    The characterisation runs every band at the corner over the calibration window, so the band
+    search and the gain trim read its table exactly as choose_codes reads its oscillator runs.
     """
-    vdd = env["vdd"]
-    core = env.get("core", ROOT / "circuits/pll_core.spice")
-    (env["dir"] / "settle_core.spice").write_text(settle_core(core))
-    levels = {"pd": 0, "cp_en": 0, "pre_en": 0, "pre_sel0": 0, "pre_sel1": 0, "out_en": 1, "bypass": 0,
-              "p0": 0, "p1": 0, "p2": 0, "p3": 0, "div_ext": 1, **codes}
-    pins = ("ref_clk pd cp_en pre_en pre_sel0 pre_sel1 band0 band1 band2 icp0 icp1 icp2 cint_sel "
-            "kv0 kv1 p0 p1 p2 p3 div_ext out_en bypass clk_out clk_vco fb_clk vctrl vint")
-    lines = [
-        "* pll bias and pump settling",
-        f".include {env['header']}",
-        f".include {env['netlist']}",
-        f".include {env['dir'] / 'settle_core.spice'}",
-        SETTLE_DRIVERS,
-        "vdd_core vdda 0 {vdd}",
-        "vdd_bench vbench 0 {vdd}",
-        f"vref xtal 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)",
-        "xref vbench 0 xtal ref_clk xtal_buffer",
-        "cw_ref ref_clk 0 20f",
-    ]
-    for name, level in levels.items():
-        lines += [f"vc_{name} c_{name} 0 {vdd if level else 0}", f"rc_{name} c_{name} {name} 1k"]
-    lines += [
-        f"xcore vdda 0 {pins} pll_settle",
-        "vfb fb_clk 0 0",
-        "r_clk_out clk_out 0 1meg",
-        "r_clk_vco clk_vco 0 1meg",
-        f"vforce_vctrl vctrl 0 dc {preset}",
-        f"vforce_vint vint 0 dc {preset}",
-        ".options method=trap",
-        ".control",
-        "set num_threads=1",
-        "set filetype=ascii",
-        f"tran 50p {PRESETTLE:.6e} {PRESETTLE - 2 * PERIOD:.6e} 200p uic",
-        "write settle.raw",
-        "quit",
-        ".endc",
-        ".end",
-    ]
-    spicerun.run("\n".join(lines) + "\n", env["dir"], "settle")
-    data = measure.read_ascii_raw(env["dir"] / "settle.raw")
-    last = data["time"] >= PRESETTLE - PERIOD
-    state = {}
-    for name, values in data.items():
-        if not name.startswith(SETTLED_NODES):
-            continue
-        change = np.mean(values[last]) - np.mean(values[~last])
-        if np.ptp(values[last]) < STEADY_RIPPLE and abs(change) < STEADY_CHANGE:
-            state[name[2:-1]] = float(np.mean(values[last]))
-    if not state:
-        raise measure.MeasurementError("the settling run gave no steady node")
-    return state
+    rules = controller_parameters()
+    cycles = rules["COUNT_CYCLES"]
+    if int(params.get("vco_temps", 0)) != 1:
+        raise measure.MeasurementError("the loop bench reads a table of the corner's temperature alone")
+    points = [float(params[f"vco_vctrl[{index}]"]) for index in range(int(params["vco_points"]))]
+
+    def frequency(band, vctrl):
+        matches = [index for index, level in enumerate(points) if abs(level - vctrl) < 1e-9]
+        if len(matches) != 1:
+            raise measure.MeasurementError(f"the oscillator table has no point at {vctrl} V")
+        return float(params[f"vco_freq[0][{band}][{matches[0]}]"])
+
+    middle = {band: frequency(band, SEARCH_VCTRL) for band in range(8)}
+    band = search_band({key: count_of(value, cycles) for key, value in middle.items()}, cycles)
+    samples = {vctrl: frequency(band, vctrl) for vctrl in (*WINDOW, SEARCH_VCTRL)}
+    low, high = (count_of(samples[vctrl], cycles) for vctrl in WINDOW)
+    if not low <= cycles <= high:
+        raise measure.MeasurementError(f"calibration would fail: counts {low} and {high} at the window ends "
+                                       f"do not hold the target {cycles}")
+    icp = trimmed_icp(low, high, rules["TRIM_TARGET"])
+    preset, gain = preset_voltage(samples, TARGET)
+    progress(f"band {band} kept by the search (count {count_of(middle[band], cycles)} against {cycles}), trim "
+             f"counts {low} and {high}, icp {icp}; preset vctrl {preset:.4f} V, oscillator gain {gain / 1e6:.0f} "
+             "MHz/V there")
+    return {"band": band, "icp": icp, "preset": preset, "gain": gain, "samples": samples}
 
 
-# Loop figures
+# Decks
+
+def render(env, deck, parameters, state, control=None, options=None):
+    """A bench deck with its parameters set and its includes pointed at this run's files.
+
+    control replaces the lines between .control and .endc, options the deck's .options line.
+    """
+    lines = Path(deck).read_text().splitlines(keepends=True)
+    for name, value in parameters.items():
+        pattern = re.compile(rf"(\b{name}\s*=\s*)\S+")
+        found = [index for index, line in enumerate(lines) if line.startswith(".param") and pattern.search(line)]
+        if len(found) != 1:
+            raise spicerun.SimulationError(f"{Path(deck).name} sets parameter {name} {len(found)} times, not once")
+        lines[found[0]] = pattern.sub(lambda match: f"{match.group(1)}{value:.9g}", lines[found[0]])
+    if options is not None:
+        found = [index for index, line in enumerate(lines) if line.startswith(".options")]
+        if len(found) != 1:
+            raise spicerun.SimulationError(f"{Path(deck).name} has {len(found)} .options lines, not one")
+        lines[found[0]] = options + "\n"
+    if control is not None:
+        try:
+            first, last = lines.index(".control\n"), lines.index(".endc\n")
+        except ValueError:
+            raise spicerun.SimulationError(f"{Path(deck).name} has no .control block") from None
+        lines[first + 1:last] = [line + "\n" for line in control]
+    text = "".join(lines)
+    includes = {
+        "header.spice": [env["header"]],
+        "cells.spice": [env["netlist"]],
+        "clkbuf_16.spice": [env["dir"] / "clkbuf_16.spice"],
+        "state.spice": [state],
+        "../circuits/divider.spice": [ROOT / "circuits/divider.spice"],
+        "../circuits/pll_core.spice": [ROOT / "circuits/pll_core.spice"],
+        "../benches/loop_oscillator.spice": [ROOT / "benches/loop_oscillator.spice"],
+    }
+    for name, paths in includes.items():
+        line = f".include {name}\n"
+        if line in text:
+            text = text.replace(line, "".join(f".include {path}\n" for path in paths))
+    if ".include state.spice" in text or f".include {state}\n" not in text:
+        raise spicerun.SimulationError(f"{Path(deck).name} does not include its state file")
+    return text
+
+
+def write_state(path, initial):
+    """Initial conditions of a run, one .ic line a node."""
+    lines = ["* Initial conditions"] + [f".ic v({node})={value:.9g}" for node, value in initial.items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+
 
 def edges(data, name, vdd):
     return measure.crossings(data["time"], data[name], vdd / 2, "rise")
 
 
-def free_run(env, parameters):
-    """Feedback edge near the first comparison and the whole core's frequency at the preset."""
-    first = FREE_CYCLES * PERIOD
-    stop = first + 30e-9
-    data = run_loop(env, "free", {**parameters, "t_stop": stop, "t_release": 2 * stop, "t_enable": 2 * stop})
+def phase_of(times):
+    """Mean position of periodic edges within the reference period, as a time in [0, PERIOD)."""
+    times = np.asarray(times, dtype=float)
+    if len(times) == 0:
+        raise measure.MeasurementError("no edges to take a phase from")
+    angles = 2 * np.pi * times / PERIOD
+    mean = math.atan2(np.mean(np.sin(angles)), np.mean(np.cos(angles)))
+    return (mean / (2 * np.pi) * PERIOD) % PERIOD
+
+
+# Oscillator and divider stand-in
+
+def standin_fit(samples, preset):
+    """Frequency, slope and curvature at preset of the quadratic through the oscillator samples."""
+    voltages = sorted(samples)
+    if len(voltages) != 3:
+        raise measure.MeasurementError(f"the stand-in is fitted to three oscillator samples, got {samples}")
+    curve = np.polyfit(voltages, [samples[vctrl] for vctrl in voltages], 2)
+    return {"f_preset": float(np.polyval(curve, preset)), "gain": float(np.polyval(np.polyder(curve), preset)),
+            "curve": float(curve[0])}
+
+
+def standin_frequency(fit, preset, vctrl):
+    """Output frequency of the stand-in at vctrl once released."""
+    offset = vctrl - preset
+    return fit["f_preset"] + fit["gain"] * offset + fit["curve"] * offset ** 2
+
+
+def standin_parameters(fit, preset):
+    return {"v_preset": preset, "f_target": TARGET, "f_preset": fit["f_preset"], "gain": fit["gain"],
+            "curve": fit["curve"], "duty": 1 - DIVIDER_LOW_CYCLES / DIVIDE}
+
+
+# Bias settling run
+
+def settle_codes(codes):
+    """The codes that the settling deck takes: the stand-in holds the band."""
+    return {name: value for name, value in codes.items() if not name.startswith("band")}
+
+
+BIAS_DECK = """\
+* pll bias cell settling
+.include {header}
+.include {netlist}
+.subckt xtal_buffer vdd vss in out
+xp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends xtal_buffer
+vdd_core vdda 0 {vdd}
+vdd_bench vbench 0 {vdd}
+vref xtal 0 pulse(0 {vdd} {delay} 100p 100p 9.9n 20n)
+xref vbench 0 xtal ref_clk xtal_buffer
+cw_ref ref_clk 0 20f
+vc_pd c_pd 0 0
+rc_pd c_pd pd 1k
+xnocg vdda 0 ref_clk ref_pfd rst rstb phi1 phi2 nocg
+xbias vdda 0 pd phi1 phi2 ib_cp ib_ugb ib_vccs bias
+* Detector input and reset switch gates as loads of nocg
+cld_ref_pfd ref_pfd 0 5f
+cld_rst rst 0 10f
+cld_rstb rstb 0 10f
+* Bias outputs into diodes, as the pump and vccs take them
+xld_cp ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xld_ugb ib_ugb ib_ugb vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=58.32 ps=58.32
+xld_vccs ib_vccs ib_vccs vdda vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=2 ad=7.25 as=10.875 pd=51.16 ps=76.74
+.options method=trap trtol=1 klu
+.control
+set num_threads=1
+set filetype=ascii
+tran 50p {stop:.6e} {start:.6e} 500p
+write bias.raw
+quit
+.endc
+.end
+"""
+
+
+def settle_bias(env):
+    """The bias cell and nocg alone, run until the bias cell's servo has settled.
+
+    An operating point cannot find the switched-capacitor reference's steady state, and from it
+    the servo and the pump's 11 pF on ib_cp take 2.4 to 2.8 us to settle. The servo does not
+    depend on what ib_cp drives, so this small run settles it, and the loop runs start from its
+    nodes with their operating point giving ib_cp. It ends on a whole number of reference
+    periods, so that each loop run continues its reference, and it returns every node of the
+    bias cell at that instant, which must repeat to STEADY_CHANGE over the last period, and the
+    phase of ref_pfd within the period.
+    """
+    stop = BIAS_CYCLES * PERIOD
+    text = BIAS_DECK.format(header=env["header"], netlist=env["netlist"], vdd=env["vdd"], delay=REFERENCE_DELAY,
+                            stop=stop, start=stop - 2 * PERIOD)
+    spicerun.run(text, env["dir"], "bias")
+    data = measure.read_ascii_raw(env["dir"] / "bias.raw")
+    time = data["time"]
+    if not np.isclose(time[-1], stop, rtol=0, atol=1e-15):
+        raise measure.MeasurementError(f"the bias settling run ends at {time[-1]:.6e} s, not {stop:.6e} s")
+    state, moving = {}, []
+    for name, values in data.items():
+        if not name.startswith("v(xbias."):
+            continue
+        change = values[-1] - np.interp(stop - PERIOD, time, values)
+        if abs(change) > STEADY_CHANGE:
+            moving.append(f"{name} {change * 1e3:+.2f} mV")
+        state["xcore." + name[2:-1]] = float(values[-1])
+    if moving:
+        raise measure.MeasurementError(f"the bias cell has not settled after {BIAS_CYCLES} cycles: {', '.join(moving)}")
+    reference = measure.crossings(time, data["v(ref_pfd)"], env["vdd"] / 2, "rise")
+    if len(reference) < 2:
+        raise measure.MeasurementError("the bias settling run shows no ref_pfd edges in its last periods")
+    return {"state": state, "reference": phase_of(reference)}
+
+
+def standin_delay(vdd, duty, sharp=150.0, shaping=100e-12):
+    """Time from a whole cycle of the stand-in's phase to its fb_clk crossing vdd / 2.
+
+    The edge of the tanh is filtered by the 10 ohm and 10 pF of loop_oscillator.spice, and the
+    1 kohm into the detector's gates adds a few picoseconds more, which this leaves out.
+    """
+    rate = TARGET / DIVIDE
+    step = 0.1e-12
+    time = np.arange(-PERIOD / 4, PERIOD / 4, step)
+    drive = vdd / 2 * (1 + np.tanh(sharp * (np.cos(2 * np.pi * (time * rate - duty / 2)) - np.cos(np.pi * duty))))
+    shaped = np.empty_like(drive)
+    shaped[0] = drive[0]
+    decay = math.exp(-step / shaping)
+    for index in range(1, len(drive)):
+        shaped[index] = drive[index] + (shaped[index - 1] - drive[index]) * decay
+    crossing = measure.crossings(time, shaped, vdd / 2, "rise")
+    if len(crossing) != 1:
+        raise measure.MeasurementError(f"the stand-in's edge crosses {len(crossing)} times")
+    return float(crossing[0])
+
+
+# Settling run
+
+def settling_run(env, codes, preset, fit, bias):
+    """The loop with the stand-in from the lag step until it has settled.
+
+    The stand-in's phase at the start is set so that fb_clk lags ref_pfd by STEP at the first
+    comparison, SETTLE_LEAD periods in, from the phase of ref_pfd in the bias settling run.
+    """
+    vdd = env["vdd"]
+    codes = settle_codes(codes)
+    reference = bias["reference"] + SETTLE_LEAD * PERIOD
+    wanted = reference + STEP
+
+    # Move the stand-in's phase so that its edge falls at the wanted time
+    feedback_rate = TARGET / DIVIDE
+    delay = standin_delay(vdd, standin_parameters(fit, preset)["duty"])
+    start_phase = (-(wanted - delay) * feedback_rate) % 1.0
+    enable_at = reference - PERIOD / 2
+    release_at = enable_at - 5e-9
+    stop = reference + (SETTLE_CYCLES + 0.5) * PERIOD
+    state_path = env["dir"] / "state_settle.spice"
+    write_state(state_path, {**bias["state"], "vctrl": preset, "vint": preset, "xstandin.phase": start_phase})
+    parameters = {**codes, **standin_parameters(fit, preset), "ref_high_at_start": 0, "t_ref": REFERENCE_DELAY,
+                  "t_release": release_at, "t_enable": enable_at, "t_stop": stop}
+    progress(f"settling run: stand-in delay {delay * 1e12:.0f} ps, first comparison at {reference * 1e9:.3f} ns, "
+             f"{SETTLE_CYCLES} cycles")
+    spicerun.run(render(env, SETTLE_DECK, parameters, state_path), env["dir"], "settle")
+    data = measure.read_wrdata(env["dir"] / "waves.txt", SETTLE_VECTORS)
+    (env["dir"] / "waves.txt").rename(env["dir"] / "settle_waves.txt")
+    reference_edges = edges(data, "v(xcore.ref_pfd)", vdd)
+    reference_edges = reference_edges[reference_edges > enable_at]
+    errors = measure.phase_errors(reference_edges, edges(data, "v(fb_clk)", vdd))
+    if len(errors) < SETTLE_CYCLES:
+        raise measure.MeasurementError(f"the settling run measured {len(errors)} cycles, not {SETTLE_CYCLES}")
+    time = data["time"]
+    last = time >= time[-1] - PERIOD
+    released = float(np.interp(release_at, time, data["v(vctrl)"]))
+    return {
+        "errors": errors,
+        "reference": reference_edges[:len(errors)],
+        "vctrl": [float(np.interp(edge, time, data["v(vctrl)"])) for edge in reference_edges[:len(errors)]],
+        "vint_end": float(np.mean(data["v(vint)"][last])),
+        "vctrl_end": float(np.mean(data["v(vctrl)"][last])),
+        "offset": standin_frequency(fit, preset, released) - TARGET,
+    }
+
+
+# Transistor run
+
+def run_loop(env, name, parameters, state):
+    spicerun.run(render(env, DECK, parameters, state), env["dir"], name)
+    data = measure.read_wrdata(env["dir"] / "waves.txt", VECTORS)
+    (env["dir"] / "waves.txt").rename(env["dir"] / f"{name}_waves.txt")
+    return data
+
+
+def free_run(env, parameters, state):
+    """Feedback edge of the free-running whole core after FREE_START, the last ref_pfd edge, the
+    core's frequency and the output cycles for which fb_clk is low."""
+    data = run_loop(env, "free", {**parameters, "t_stop": PROBE_STOP, "t_release": 2 * PROBE_STOP,
+                                  "t_enable": 2 * PROBE_STOP}, state)
     vdd = env["vdd"]
     feedback = edges(data, "v(fb_clk)", vdd)
     reference = edges(data, "v(xcore.ref_pfd)", vdd)
     outputs = edges(data, "v(clk_out)", vdd)
-    after = feedback[feedback > first + 3e-9]
+    after = feedback[feedback > FREE_START]
     if len(after) == 0 or len(reference) == 0:
-        raise measure.MeasurementError("no feedback or reference edge in the free-running run")
-
-    # Measure the whole core's frequency over the last reference cycles before the comparison
-    window = outputs[(outputs > after[0] - FREQUENCY_CYCLES * PERIOD) & (outputs <= after[0])]
-    frequency = measure.frequency(window)
-    counts = stepfit.centred_counts(feedback[feedback > first - FREQUENCY_CYCLES * PERIOD], outputs)
-    if len(counts) and measure.largest_magnitude(counts - DIVIDE) != 0:
-        raise measure.MeasurementError(f"the free-running divider counts {list(counts)}, not {DIVIDE}")
-    return after[0], reference[-1], frequency
-
-
-def write_csv(path, reference, errors, vctrl, model=None):
-    with open(path, "w", newline="") as handle:
-        writer = csv.writer(handle)
-        header = ["cycle", "time_ns", "phase_error_ps", "vctrl_v"]
-        if model is not None:
-            header += ["model_error_ps", "model_vctrl_v"]
-        writer.writerow(header)
-        for cycle, (edge, error, level) in enumerate(zip(reference, errors, vctrl)):
-            row = [cycle, f"{edge * 1e9:.4f}", f"{error * 1e12:.2f}", f"{level:.5f}"]
-            if model is not None:
-                inside = cycle < len(model["errors"])
-                row += [f"{model['errors'][cycle] * 1e12:.2f}" if inside else "",
-                        f"{model['vctrl'][cycle]:.5f}" if inside else ""]
-            writer.writerow(row)
+        raise measure.MeasurementError("no feedback or ref_pfd edge in the free-running run")
+    earlier = feedback[feedback < after[0]]
+    if len(earlier) and earlier[-1] > after[0] - STEP - 0.6 * PERIOD:
+        raise measure.MeasurementError(f"the free-running divider gives fb_clk edges at {earlier[-1] * 1e9:.3f} and "
+                                       f"{after[0] * 1e9:.3f} ns, too close for the detector to be enabled between")
+    falls = measure.crossings(data["time"], data["v(fb_clk)"], vdd / 2, "fall")
+    lows = [fall for fall in falls if fall < after[0]]
+    frequency = measure.frequency(outputs[outputs > FREQUENCY_FROM])
+    low_cycles = (after[0] - lows[-1]) * frequency if lows else math.nan
+    return after[0], reference[-1], frequency, low_cycles
 
 
-def model_side(env, folder, workers, executable):
+def transistor_cycles(errors):
+    """Reference cycles that the transistor run needs: its last LAST_CYCLES + 1 comparisons must
+    keep within COUNT_SPREAD of half an output period of their mean, judged on the settling run."""
+    errors = np.asarray(errors, dtype=float)
+    limit = COUNT_SPREAD / (2 * TARGET)
+    for first in range(len(errors) - LAST_CYCLES):
+        window = errors[first:first + LAST_CYCLES + 1]
+        if np.max(np.abs(window - np.mean(window))) < limit:
+            return max(first + LAST_CYCLES + 1, LAST_CYCLES + 1)
+    raise measure.MeasurementError("the settling run never keeps its errors within the count windows")
+
+
+def transistor_run(env, codes, state, vint_start, gain, cycles, clock):
+    """The whole core on transistors from the lock point with the lag step.
+
+    A free run finds the feedback edge and the core's frequency at vint_start, which is moved
+    by that frequency's error so that the run starts at the transistors' own lock point.
+    """
+    vdd = env["vdd"]
+    (env["dir"] / "clkbuf_16.spice").write_text("* Output load cell\n" + spicerun.kit_cell("sky130_fd_sc_hd__clkbuf_16"))
+    state_path = env["dir"] / "state_transistor.spice"
+    write_state(state_path, {**RING_START, **state, "vctrl": vint_start, "vint": vint_start})
+    parameters = {**codes, "v_preset": vint_start, "ref_high_at_start": 0, "t_ref": REFERENCE_DELAY}
+    feedback_edge, reference_edge, frequency, low_cycles = free_run(env, parameters, state_path)
+    offset = frequency - TARGET
+    progress(f"whole core free-running at {frequency / 1e6:.4f} MHz, {offset / TARGET * 1e6:+.0f} ppm from the "
+             f"target, fb_clk low for {low_cycles:.2f} output cycles ({clock})")
+
+    # Move the start by the core's own frequency error, and the feedback edge with it
+    start = vint_start - offset / gain
+    feedback_edge *= frequency / TARGET
+    write_state(state_path, {**RING_START, **state, "vctrl": start, "vint": start})
+    parameters["v_preset"] = start
+
+    # Place the reference so that the feedback lags by the step at the first comparison
+    wanted = feedback_edge - STEP
+    shift = (wanted - reference_edge) % PERIOD
+    delay = (REFERENCE_DELAY + shift) % PERIOD
+    enable_at = wanted - PERIOD / 2
+    release_at = enable_at - 5e-9
+    stop = wanted + cycles * PERIOD + 5e-9
+    high = 1 if delay > PERIOD / 2 else 0
+    progress(f"transistor run from vint {start:.4f} V: feedback edge expected at {feedback_edge * 1e9:.3f} ns, "
+             f"{cycles} cycles")
+    data = run_loop(env, "transistor", {**parameters, "ref_high_at_start": high,
+                                        "t_ref": delay - high * PERIOD / 2, "t_release": release_at,
+                                        "t_enable": enable_at, "t_stop": stop}, state_path)
+    reference = edges(data, "v(xcore.ref_pfd)", vdd)
+    reference = reference[reference > enable_at]
+    errors = measure.phase_errors(reference, edges(data, "v(fb_clk)", vdd))
+    if len(errors) < cycles:
+        raise measure.MeasurementError(f"the transistor run measured {len(errors)} cycles, not {cycles}")
+    crystal = edges(data, "v(ref_clk)", vdd)
+    outputs = edges(data, "v(clk_out)", vdd)
+    before = outputs[(outputs > FREQUENCY_FROM) & (outputs <= release_at)]
+    start_offset = measure.frequency(before) - TARGET
+    progress(f"transistor run starts at {start_offset / TARGET * 1e6:+.0f} ppm from the target ({clock})")
+    return {
+        "errors": errors,
+        "reference": reference[:len(errors)],
+        "vctrl": [float(data["v(vctrl)"][data["time"] <= edge][-1]) for edge in reference[:len(errors)]],
+        "counts": stepfit.centred_counts(crystal[-LAST_CYCLES - 1:], outputs),
+        "power": vdd * measure.average(data["time"], -data["i(vdd_core)"], crystal[-LAST_CYCLES - 1], crystal[-1]),
+        "offset": start_offset,
+        "start": start,
+    }
+
+
+# Model
+
+def model_side(env, folder, executable):
     """Characterisation at the corner and the model's calibration at N = 16."""
-    params = characterise.characterise(env, folder / "characterise", workers,
+    # The loop runs at kv = 2 alone, so the other codes' ratios are not measured
+    params = characterise.characterise(env, folder / "characterise", 1, kv_points=False,
                                        progress=lambda text: progress(f"model: {text}"))
     path = folder / "params.txt"
     characterise.write_params(params, path)
@@ -444,149 +671,107 @@ def model_vctrl(params, band, kv, target):
     return (low + high) / 2
 
 
-def transistor_loop(env, clock, band, icp, preset, gain):
-    """Settling, free and lock runs of the whole core; returns the lock run's measurements."""
-    vdd = env["vdd"]
-    codes = code_bits(band, icp, CODES["kv"], CODES["cint_sel"])
-
-    # Settle bias, pump and filter at the preset, to start the loop runs from there
-    state = settled_state(env, codes, preset)
-    write_state(env, state, preset)
-    (env["dir"] / "clkbuf_16.spice").write_text("* Output load cell\n" + spicerun.kit_cell("sky130_fd_sc_hd__clkbuf_16"))
-    progress(f"{len(state)} steady nodes from the settling run ({clock})")
-
-    # Find the free-running feedback phase and the whole core's frequency
-    parameters = {**codes, "v_preset": preset, "ref_high_at_start": 0, "t_ref": 5e-9}
-    feedback_edge, reference_edge, frequency = free_run(env, parameters)
-    offset = frequency - TARGET
-    progress(f"whole core free-running at {frequency / 1e6:.4f} MHz, {offset / TARGET * 1e6:+.0f} ppm "
-             f"from the target, {-offset / TARGET * PERIOD * 1e12:+.1f} ps a reference cycle ({clock})")
-    if gain:
-        progress(f"against the oscillator runs that is {offset / gain * 1e3:+.2f} mV of vctrl")
-
-    # Move the preset by the whole core's own frequency error, and the feedback edge with it
-    if gain:
-        preset -= offset / gain
-        feedback_edge *= frequency / TARGET
-        parameters["v_preset"] = preset
-        write_state(env, state, preset)
-        progress(f"preset moved to {preset:.4f} V, feedback edge expected at {feedback_edge * 1e9:.3f} ns")
-
-    # Place the reference so that the feedback lags by the step at the first comparison
-    wanted = feedback_edge - STEP
-    shift = (wanted - reference_edge) % PERIOD
-    delay = (5e-9 + shift) % PERIOD
-    enable_at = wanted - PERIOD / 2
-    release_at = enable_at - 5e-9
-    stop = wanted + LOCK_CYCLES * PERIOD + 5e-9
-    progress(f"feedback edge at {feedback_edge * 1e9:.3f} ns, reference moved by {shift * 1e9:.3f} ns, "
-             f"detector enabled at {enable_at * 1e9:.3f} ns")
-
-    # Close the loop from the lag step
-    high = 1 if delay > PERIOD / 2 else 0
-    data = run_loop(env, "lock", {**parameters, "ref_high_at_start": high, "t_ref": delay - high * PERIOD / 2,
-                                  "t_release": release_at, "t_enable": enable_at, "t_stop": stop})
-    progress(f"lock run done ({clock})")
-    reference = edges(data, "v(xcore.ref_pfd)", vdd)
-    feedback = edges(data, "v(fb_clk)", vdd)
-    reference = reference[reference > enable_at]
-    errors = measure.phase_errors(reference, feedback)
-    if len(errors) < LOCK_CYCLES:
-        raise measure.MeasurementError(f"only {len(errors)} reference cycles measured")
-    crystal = edges(data, "v(ref_clk)", vdd)
-    outputs = edges(data, "v(clk_out)", vdd)
-
-    # Measure the frequency that the loop starts from, before the preset is released
-    start = outputs[(outputs > release_at - FREQUENCY_CYCLES * PERIOD) & (outputs <= release_at)]
-    offset = measure.frequency(start) - TARGET
-    progress(f"lock run starts at {offset / TARGET * 1e6:+.0f} ppm from the target, "
-             f"{-offset / TARGET * PERIOD * 1e12:+.1f} ps a reference cycle")
-    return {
-        "errors": errors,
-        "reference": reference[:len(errors)],
-        "vctrl": [float(data["v(vctrl)"][data["time"] <= edge][-1]) for edge in reference[:len(errors)]],
-        "counts": stepfit.centred_counts(crystal[-LAST_CYCLES - 1:], outputs),
-        "power": vdd * measure.average(data["time"], -data["i(vdd_core)"], crystal[-LAST_CYCLES - 1], crystal[-1]),
-        "offset": offset,
-        "preset": preset,
-    }
-
-
-def compare(env, model, band, icp, loop):
+def compare(env, model, band, icp, run, name, least):
     """Model's response to the same step with the same codes, and the fitted loop gains."""
-    calibration = model["calibration"]
-    if calibration["cal_fail"] or (calibration["band"], calibration["icp"]) != (band, icp):
-        progress(f"note: the model's calibration keeps band {calibration['band']}, icp {calibration['icp']}, "
-                 f"cal_fail {int(calibration['cal_fail'])}; the comparison uses the transistor run's codes")
-
-    # Start the model at its own vctrl for the target, offset by the whole core's frequency error
-    errors = loop["errors"]
+    errors = run["errors"]
     start = model_vctrl(model["params"], band, CODES["kv"], TARGET)
-    response = modelrun.step_response(model["executable"], env["dir"] / "model_step", model["path"], DIVIDE,
+    response = modelrun.step_response(model["executable"], env["dir"] / f"model_{name}", model["path"], DIVIDE,
                                       band, icp, CODES["kv"], CODES["cint_sel"], start, float(errors[0]),
-                                      len(errors), frequency_offset=loop["offset"])
+                                      len(errors), frequency_offset=run["offset"])
     if len(response["errors"]) < len(errors):
         raise measure.MeasurementError(f"the model gave {len(response['errors'])} cycles for {len(errors)}")
-    progress(f"model: step from {response['start_vctrl']:.4f} V at {response['start_frequency'] / 1e6:.4f} MHz "
-             f"({(response['start_frequency'] - TARGET - loop['offset']) / TARGET * 1e6:+.0f} ppm against "
-             "the whole core)")
-    fits = {name: stepfit.fit(values) for name, values in (("transistors", errors), ("model", response["errors"]))}
-    for name, result in fits.items():
-        progress(f"{name} fit: gain {result['gain']:.4f}, zero {result['zero']:.4f}, drift "
+    fits = {side: stepfit.fit(values, least) for side, values in (("run", errors), ("model", response["errors"]))}
+    for side, result in fits.items():
+        progress(f"{name} {side} fit: gain {result['gain']:.4f}, zero {result['zero']:.4f}, drift "
                  f"{result['drift'] * 1e12:+.2f} ps a cycle, offset {result['offset'] * 1e12:+.2f} ps, "
                  f"rms {result['rms'] * 1e12:.2f} ps")
-    return response, fits
+    return {"response": response,
+            "step_pct": stepfit.step_difference_pct(response["errors"], errors, errors[0], least),
+            "gain_pct": stepfit.gain_error_pct(fits["model"], fits["run"])}
 
+
+def write_csv(path, run, model=None):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        header = ["cycle", "time_ns", "phase_error_ps", "vctrl_v"]
+        if model is not None:
+            header += ["model_error_ps", "model_vctrl_v"]
+        writer.writerow(header)
+        for cycle, (edge, error, level) in enumerate(zip(run["reference"], run["errors"], run["vctrl"])):
+            row = [cycle, f"{edge * 1e9:.4f}", f"{error * 1e12:.2f}", f"{level:.5f}"]
+            if model is not None:
+                inside = cycle < len(model["errors"])
+                row += [f"{model['errors'][cycle] * 1e12:.2f}" if inside else "",
+                        f"{model['vctrl'][cycle]:.5f}" if inside else ""]
+            writer.writerow(row)
+
+
+# Bench
 
 def main(argv=None, **overrides):
     env = spicerun.bench_environment(argv)
     env.update(overrides)
     clock = Clock()
     progress(f"loop bench at {env['corner']}, vdd = {env['vdd']} V, N = {DIVIDE}, run folder {env['dir']}")
+    executable = modelrun.build(env["dir"] / "model" / "build")
+    model = model_side(env, env["dir"] / "model", executable)
+    progress(f"model built and characterised ({clock})")
 
-    # Build the model first, because its two compiles take both of the bench's processes
-    executable = None
-    if not env.get("no_model"):
-        executable = modelrun.build(env["dir"] / "model" / "build")
-        progress(f"model built ({clock})")
+    # Take band, pump code and preset from the oscillator table, and fit the stand-in to it
+    chosen = codes_from_table(model["params"])
+    band, icp, preset, gain = (chosen[key] for key in ("band", "icp", "preset", "gain"))
+    fit = standin_fit(chosen["samples"], preset)
+    codes = code_bits(band, icp, CODES["kv"], CODES["cint_sel"])
+    progress(f"codes band {band}, icp {icp}, kv {CODES['kv']}, cint_sel {CODES['cint_sel']}; stand-in "
+             f"{fit['f_preset'] / 1e6:.3f} MHz at {preset:.4f} V, {fit['gain'] / 1e6:.1f} MHz/V, curvature "
+             f"{fit['curve'] / 1e6:.1f} MHz/V2 ({clock})")
 
-    # Choose band, pump code and preset from the oscillator runs
-    if "preset" in env:
-        band, preset = env["preset"]
-        icp, gain = DESIGN_ICP, None
-    else:
-        band, icp, preset, gain = choose_preset(env, WORKERS)
-    progress(f"codes band {band}, icp {icp}, kv {CODES['kv']}, cint_sel {CODES['cint_sel']} ({clock})")
+    # Settle the bias, then the loop with the stand-in, then the whole core on transistors
+    bias = settle_bias(env)
+    progress(f"bias cell settled: {len(bias['state'])} nodes carried, ref_pfd at {bias['reference'] * 1e9:.3f} ns "
+             f"in the period ({clock})")
+    settle = settling_run(env, codes, preset, fit, bias)
+    progress(f"settling run done: vctrl {settle['vctrl_end']:.4f} V, vint {settle['vint_end']:.4f} V at the end "
+             f"({clock})")
+    cycles = transistor_cycles(settle["errors"])
+    transistor = transistor_run(env, codes, bias["state"], settle["vint_end"], gain, cycles, clock)
 
-    # Characterise and calibrate the model beside the transistor runs, one worker each
-    with ThreadPoolExecutor(1) as pool:
-        model_future = None
-        if executable:
-            model_future = pool.submit(model_side, env, env["dir"] / "model", 1, executable)
-        loop = transistor_loop(env, clock, band, icp, preset, gain)
-        model = model_future.result() if model_future else None
-    progress(f"transistor and model runs done ({clock})")
+    # Compare the model with both runs
+    calibration = model["calibration"]
+    if calibration["cal_fail"] or (calibration["band"], calibration["icp"]) != (band, icp):
+        progress(f"note: the model's calibration keeps band {calibration['band']}, icp {calibration['icp']}, "
+                 f"cal_fail {int(calibration['cal_fail'])}; the comparison uses the transistor codes")
+    settle_model = compare(env, model, band, icp, settle, "settle", stepfit.LEAST_CYCLES)
+    transistor_model = compare(env, model, band, icp, transistor, "transistor", stepfit.SHORT_CYCLES)
+    write_csv(env["dir"] / "lock.csv", settle, settle_model["response"])
+    write_csv(env["dir"] / "transistor_lock.csv", transistor, transistor_model["response"])
+    for name, run, compared in (("settling", settle, settle_model), ("transistor", transistor, transistor_model)):
+        step = 5 if name == "settling" else 1
+        for cycle in range(0, len(run["errors"]), step):
+            progress(f"{name} run cycle {cycle}: phase error {run['errors'][cycle] * 1e12:8.1f} ps, model "
+                     f"{compared['response']['errors'][cycle] * 1e12:8.1f} ps, vctrl {run['vctrl'][cycle]:.4f} V")
 
-    # Record the transient for the plot, with the model's response to the same step
-    errors = loop["errors"]
-    response = None
-    if model:
-        response, fits = compare(env, model, band, icp, loop)
-    write_csv(env["dir"] / "lock.csv", loop["reference"], errors, loop["vctrl"], response)
-    for cycle in range(0, len(errors), 5):
-        model_text = f", model {response['errors'][cycle] * 1e12:8.1f} ps" if response else ""
-        progress(f"cycle {cycle}: phase error {errors[cycle] * 1e12:8.1f} ps{model_text}, vctrl {loop['vctrl'][cycle]:.4f} V")
-
+    # Figures, each from the run that the specification gives it
+    settle_errors, errors = settle["errors"], transistor["errors"]
+    progress(f"settling run (stand-in oscillator and divider, run folder {env['dir']}, files settle.*): "
+             "settled_error_ps, settle_initial_error_ps, and the settle_ comparison figures")
+    progress("transistor run (every block on transistors, files transistor.*): initial_error_ps, count_error, "
+             "correction_sign, power_mw, and the transistor_ comparison figures")
     measure.print_figure("initial_error_ps", errors[0] * 1e12)
-    measure.print_figure("settled_error_ps", measure.largest_magnitude(errors[-LAST_CYCLES:]) * 1e12)
-    measure.print_figure("count_error", measure.largest_magnitude(loop["counts"] - DIVIDE))
+    measure.print_figure("settle_initial_error_ps", settle_errors[0] * 1e12)
+    measure.print_figure("settled_error_ps", measure.largest_magnitude(settle_errors[-LAST_CYCLES:]) * 1e12)
+    measure.print_figure("count_error", measure.largest_magnitude(transistor["counts"] - DIVIDE))
     measure.print_figure("correction_sign", measure.correction_sign(errors))
-    measure.print_figure("power_mw", loop["power"] * 1e3)
-    if model:
-        measure.print_figure("step_error_pct", stepfit.step_difference_pct(response["errors"], errors, errors[0]))
-        measure.print_figure("loop_gain_error_pct", stepfit.gain_error_pct(fits["model"], fits["transistors"]))
-    progress(f"band {band}, icp {icp}, preset {loop['preset']:.4f} V, final vctrl {loop['vctrl'][-1]:.4f} V ({clock})")
-    return errors
+    measure.print_figure("power_mw", transistor["power"] * 1e3)
+    measure.print_figure("settle_step_error_pct", settle_model["step_pct"])
+    measure.print_figure("transistor_step_error_pct", transistor_model["step_pct"])
+    measure.print_figure("step_error_pct", max(settle_model["step_pct"], transistor_model["step_pct"]))
+    measure.print_figure("settle_loop_gain_error_pct", settle_model["gain_pct"])
+    measure.print_figure("transistor_loop_gain_error_pct", transistor_model["gain_pct"])
+    measure.print_figure("loop_gain_error_pct", max(settle_model["gain_pct"], transistor_model["gain_pct"]))
+    progress(f"band {band}, icp {icp}, preset {preset:.4f} V, transistor run from {transistor['start']:.4f} V, "
+             f"{len(errors)} cycles ({clock})")
+    return settle_errors, errors
 
 
 if __name__ == "__main__":

@@ -5,7 +5,6 @@ import math
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
@@ -16,7 +15,7 @@ import measure  # noqa: E402
 import modelrun  # noqa: E402
 import spicerun  # noqa: E402
 
-WORKERS = 3
+WORKERS = 1
 DIVIDES = range(12, 17)
 TEMP_ENDS = (-40.0, 125.0)
 RAMP_S = 20e-3
@@ -28,6 +27,15 @@ TARGETS = range(300, 1501, 2)
 
 def progress(text):
     print(f"# {text}", flush=True)
+
+
+def cpu_seconds():
+    """CPU time of the script and of the runs it has waited for."""
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
 
 
 def trimmed_loops(tuning, params, divide_results):
@@ -67,25 +75,24 @@ def main():
     started = time.time()
     progress(f"model bench at {env['corner']}, vdd = {env['vdd']} V, run folder {folder}")
 
-    # Characterise the blocks at the corner and both temperature ends
+    # Characterise the blocks at the corner and both temperature ends. The controller keeps kv
+    # at its default in every run here, so the other codes' gain ratios are not measured.
     details = {}
     params = characterise.characterise(env, folder / "characterise", WORKERS, temps=(TEMP_ENDS[0], None, TEMP_ENDS[1]),
-                                       details=details)
+                                       details=details, kv_points=False)
     params_path = folder / "params.txt"
     characterise.write_params(params, params_path)
-    progress(f"parameters in {params_path} after {time.time() - started:.0f} s; "
+    progress(f"parameters in {params_path} after {time.time() - started:.0f} s, {cpu_seconds():.0f} s of CPU; "
              + ", ".join(f"{key} {value:.4g}" for key, value in details.items()))
     tuning = loopmodel.Tuning(params)
 
     # Build the harness with the controller
-    executable = modelrun.build(folder / "harness")
-    progress(f"harness built after {time.time() - started:.0f} s")
+    executable = modelrun.build(folder / "harness", tops=(modelrun.HARNESS,))
+    progress(f"harness built after {time.time() - started:.0f} s, {cpu_seconds():.0f} s of CPU")
 
     # Calibrate from reset at every N at the corner's temperature
-    with ThreadPoolExecutor(WORKERS) as pool:
-        futures = {divide: pool.submit(modelrun.calibrate, executable, folder / "calibrate", params_path, divide)
-                   for divide in DIVIDES}
-        calibrations = {divide: future.result() for divide, future in futures.items()}
+    calibrations = {divide: modelrun.calibrate(executable, folder / "calibrate", params_path, divide)
+                    for divide in DIVIDES}
     for divide, result in calibrations.items():
         expected = loopmodel.trim(tuning, params, divide)
         progress(f"N = {divide}: band {result['band']}, icp {result['icp']}, counts {result['count_low']} and "
@@ -111,7 +118,7 @@ def main():
     ramp_folder = folder / "ramps"
     ramp_folder.mkdir(parents=True, exist_ok=True)
     cases = ramp_cases(tuning, params, ramp_folder)
-    progress(f"{len(cases)} ramps of {RAMP_S * 1e3:g} ms on {WORKERS} workers")
+    progress(f"{len(cases)} ramps of {RAMP_S * 1e3:g} ms, one at a time")
 
     def ramp(case):
         name, divide, start, end, path = case
@@ -123,8 +130,7 @@ def main():
                  f"{result.get('vctrl_low', math.nan):.3f} to {result.get('vctrl_high', math.nan):.3f} V")
         return result
 
-    with ThreadPoolExecutor(WORKERS) as pool:
-        ramps = dict(zip([case[0] for case in cases], pool.map(ramp, cases)))
+    ramps = {case[0]: ramp(case) for case in cases}
 
     band_changes = 0
     lock_losses = 0
@@ -158,8 +164,7 @@ def main():
         measure.print_figure("trim_target_high", good[-1])
     if centre is not None:
         measure.print_figure("trim_target_centre", centre)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    progress(f"model bench done in {time.time() - started:.0f} s, CPU of its runs {cpu:.0f} s")
+    progress(f"model bench done in {time.time() - started:.0f} s, {cpu_seconds():.0f} s of CPU")
 
 
 if __name__ == "__main__":

@@ -556,15 +556,10 @@ def hold_time(env, folder):
 
 
 def pump_current(env, folder, icp):
-    """Up and down current of the trimmed code alone, from the characterisation's pump run."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    cases = [(icp, characterise.MIDDLE)]
-    segments, _ = characterise.pump_schedule(cases)
-    spicerun.run(characterise.pump_deck(env, folder, cases), folder, "pump")
-    wave = measure.read_wrdata(folder / "pump.dat", ["q_ctrl"])
-    up, down = characterise.pump_currents(wave["time"], wave["q_ctrl"], segments)[(icp, characterise.MIDDLE)]
-    return {f"i_up[{icp}]": up, f"i_dn[{icp}]": down}
+    """Up and down current of the trimmed code alone, from the characterisation's pump run,
+    which starts from the settled bias cell."""
+    results, _ = characterise.measure_pump(env, folder, codes=[icp])
+    return results
 
 
 def loop_parameters(env, icp):

@@ -21,22 +21,37 @@ ICP_CODES = (0, 7)
 # and reported
 PHASE_STEP = 150e-12
 PHASES = (-PHASE_STEP, PHASE_STEP)
-# The bias currents come from bench sources, but the operating point can leave ib_cp 2 mV off,
-# which its 11 pF of unit gates take about 9 cycles a time constant to recover
-BIAS_CYCLES = 30
+
+# Schedule in reference cycles
+# The bias pins are fed from sources and the operating point starts ib_cp settled, so two
+# cycles lead into the first case. After a step of vctrl the net charge a cycle comes within
+# 0.015 fC (1 ps at icp = 0) of its settled value by the fourth cycle, and after a code change
+# by the third (scratch run h_pump/e/A_tt, extracted pump, every cycle on the grid).
+BIAS_CYCLES = 2
 IB_CP_DRIFT = 0.1e-3
-PRESET_CYCLES = 2
-RELAX_CYCLES = 4
-CODE_CYCLES = 6
+# An operating point that needed gmin stepping once left ib_cp 1.8 mV off (run lead.pump_ffc2),
+# which its 11 pF of unit gates take about 9 cycles a time constant to recover. A run whose ib_cp
+# fails the check is made again with this lead-in.
+LONG_BIAS_CYCLES = 30
+STEP_CYCLES = 3
+CODE_CYCLES = 2
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
 WINDOW_OFFSET = 12e-9
+
+# Time steps
+# Breakpoints every GRID_STEP over the active parts of each measured cycle. The settling cycle
+# before it runs on coarse steps, which moved no zero by more than 0.3 ps at tt (scratch runs
+# h_pump/e/B_tt and C_tt), because vint is held and carries no step error into the measured
+# cycle.
 GRID_STEP = 40e-12
+MAX_STEP = 1e-9
+SKEW_STEP = 20e-12
 # Grid windows: the C_prop reset after the reference edge, and the detector edges and pump
 # pulses, which follow the feedback edge at the corner's skew
 RESET_WINDOW = (0.0, 1.0e-9)
 PULSE_WINDOW = (-0.55e-9, 1.45e-9)
-# The net charge is integrated by a current-controlled source into 1 pF, so that it uses the
+# The net charge is integrated by current-controlled sources into 1 pF, so that it uses the
 # simulator's own integration. Post-processing integ() of the spiky holding current read up
 # to 27 ps of phase off at a 20 ps grid and 150 ps at a 50 ps grid.
 CHARGE_CAPACITANCE = 1e-12
@@ -71,20 +86,18 @@ def progress(text):
     print(f"# {text}", flush=True)
 
 
-def schedule():
+def schedule(bias_cycles=BIAS_CYCLES):
     """Segments of the run, (vctrl, icp, phase, first cycle) in order, and the cycle count.
 
-    The current code changes once, together with a vint preset, because the gates of the
-    pump's legs take several cycles to settle after a change.
+    Each control voltage is visited once, with both current codes, so that vctrl steps twice.
+    A segment is its settling cycles and then its measured cycles.
     """
     segments = []
-    cycle = BIAS_CYCLES
-    for icp in ICP_CODES:
-        if segments:
-            cycle += CODE_CYCLES
-        for vctrl in VCTRL_LEVELS:
+    cycle = bias_cycles
+    for vctrl in VCTRL_LEVELS:
+        for icp in ICP_CODES:
             if segments:
-                cycle += PRESET_CYCLES + RELAX_CYCLES
+                cycle += STEP_CYCLES if vctrl != segments[-1][0] else CODE_CYCLES
             for phase in PHASES:
                 segments.append((vctrl, icp, phase, cycle))
                 cycle += SETTLE_CYCLES + MEASURE_CYCLES
@@ -105,9 +118,20 @@ def step_source(name, node, changes):
     return f"{name} {node} 0 {pwl(points)}"
 
 
-def preset_start(segment):
-    """Start of the vint preset that comes before a segment with a new control voltage."""
-    return (segment[3] - PRESET_CYCLES - RELAX_CYCLES) * PERIOD
+def case_changes(segments):
+    """(time, vctrl, icp) at the start and wherever the case changes.
+
+    A change falls WINDOW_OFFSET into a cycle, in the quiet part after the pulses, and leaves
+    STEP_CYCLES (new vctrl, code back to the first) or CODE_CYCLES whole cycles before the
+    segment.
+    """
+    changes = [(0.0, segments[0][0], segments[0][1])]
+    for previous, segment in zip(segments, segments[1:]):
+        if segment[:2] == previous[:2]:
+            continue
+        cycles = STEP_CYCLES if segment[0] != previous[0] else CODE_CYCLES
+        changes.append(((segment[3] - cycles - 1) * PERIOD + WINDOW_OFFSET, segment[0], segment[1]))
+    return changes
 
 
 def feedback_edges(segments, total, skew):
@@ -124,18 +148,19 @@ def feedback_edges(segments, total, skew):
 
 
 def timing_grid(segments, skew):
-    """Breakpoints every GRID_STEP over the active parts of each settling and measured cycle.
+    """Breakpoints every GRID_STEP over the active parts of each measured cycle.
 
     The edges of ref_pfd, fb_clk and the pump pulses come nanoseconds after the last source
-    breakpoint, where ngspice would take steps of 100 ps or more and blur the phase. Coarse steps
-    in the settling cycle leave an error on vint that the measured cycle carries. At tt the
-    zeros at 40 ps agree with those at 10 ps within 2 ps.
+    breakpoint, where ngspice would take long steps and blur the phase. At tt the zeros at 40 ps
+    agree with those at 10 ps within 2 ps, and at 80 ps two of them moved by 3.5 ps (scratch
+    run h_pump/e/E_tt).
     """
     points = [(0.0, 0.0)]
     value = 0.0
+    windows = (RESET_WINDOW, (skew + PULSE_WINDOW[0], skew + PULSE_WINDOW[1]))
     for segment in segments:
-        for cycle in range(segment[3], segment[3] + SETTLE_CYCLES + MEASURE_CYCLES):
-            windows = (RESET_WINDOW, (skew + PULSE_WINDOW[0], skew + PULSE_WINDOW[1]))
+        first = segment[3] + SETTLE_CYCLES
+        for cycle in range(first, first + MEASURE_CYCLES):
             for begin, end in windows:
                 start = cycle * PERIOD + begin
                 for step in range(int(round((end - begin) / GRID_STEP)) + 1):
@@ -158,13 +183,14 @@ def deck(header, netlist, vdd, segments, total, skew, folder):
     lines.append("xfbbuf vdda vssa fbsrc fb_clk clock_buffer")
     lines.append("cfb fb_clk 0 10f")
 
+    changes = case_changes(segments)
     lines.append("* controls through 1 kohm")
     for name, level in STATIC_LEVELS.items():
         lines.append(f"vc_{name} c_{name} 0 {vdd if level else 0}")
         lines.append(f"rc_{name} c_{name} {name} 1k")
     for bit in range(3):
-        changes = [(preset_start(s) - CODE_CYCLES * PERIOD, vdd * ((s[1] >> bit) & 1)) for s in segments]
-        lines.append(step_source(f"vc_icp{bit}", f"c_icp{bit}", changes))
+        levels = [(time, vdd * ((icp >> bit) & 1)) for time, _, icp in changes]
+        lines.append(step_source(f"vc_icp{bit}", f"c_icp{bit}", levels))
         lines.append(f"rc_icp{bit} c_icp{bit} icp{bit} 1k")
 
     lines.append("* bias currents with the output resistance and capacitance of the bias cell")
@@ -176,29 +202,25 @@ def deck(header, netlist, vdd, segments, total, skew, folder):
     for node in ("phi1", "phi2"):
         lines.append(f"c_{node} {node} 0 {PHASE_LOAD:g}")
 
-    lines.append("* control voltage and the vint preset")
-    changes = [(0.0, segments[0][0])]
-    changes += [(preset_start(s), s[0]) for p, s in zip(segments, segments[1:]) if s[:2] != p[:2]]
-    lines.append(step_source("vctl", "vctrl", changes))
-    preset = [(0.0, 1.0), ((BIAS_CYCLES - RELAX_CYCLES) * PERIOD, 1.0),
-              ((BIAS_CYCLES - RELAX_CYCLES) * PERIOD + 1e-9, 0.0)]
-    for previous, segment in zip(segments, segments[1:]):
-        if segment[:2] != previous[:2]:
-            start = preset_start(segment)
-            end = start + PRESET_CYCLES * PERIOD
-            preset += [(start, 0.0), (start + 1e-9, 1.0), (end, 1.0), (end + 1e-9, 0.0)]
-    lines.append(f"vpreset preset 0 {pwl(preset)}")
+    # A free vint took tens of cycles after each step of vctrl to reach its offset of 10 to
+    # 50 uV, and the charge it drew through the reset gate moved the zeros by up to 34 ps
+    # (run h_pump/old_ff_cold at vctrl = 0.6 V, icp = 0, 4 cycles after the preset, against
+    # scratch run h_pump/e/A_ffc, extracted pump). Held at vctrl, vint hands the charge of
+    # every reset to its own source, and the two sources together take the net charge.
+    lines.append("* control voltage and vint held at the same level")
+    levels = [(time, vctrl) for time, vctrl, _ in changes]
+    lines.append(step_source("vctl", "vctrl", levels))
+    lines.append(step_source("vintl", "vint", levels))
     # The integrator is shorted for the operating point. With a 1e15 ohm bleed instead, the
     # source's DC current left about 1e5 V on it, and in a run whose operating point needed
     # true gmin stepping it drifted by 0.66 uA
-    lines.append("* net charge that the control voltage source takes")
+    lines.append("* net charge that the two sources take")
     lines.append("fcharge 0 qctl vctl 1")
+    lines.append("fcharge_int 0 qctl vintl 1")
     lines.append(f"cq qctl 0 {CHARGE_CAPACITANCE:g}")
     lines.append("sqstart qctl 0 qstart 0 charge_start")
     lines.append("vqstart qstart 0 pwl(0 1 1p 1 2p 0)")
     lines.append(".model charge_start sw(vt=0.5 vh=0.1 ron=1 roff=1e16)")
-    lines.append("spreset vctrl vint preset 0 preset_switch")
-    lines.append(".model preset_switch sw(vt=0.5 vh=0.1 ron=10 roff=1e16)")
 
     lines.append("* time-step grid over the reset and the comparison of every measured cycle")
     lines.append(f"vgrid grid 0 {pwl(timing_grid(segments, skew))}")
@@ -209,9 +231,11 @@ def deck(header, netlist, vdd, segments, total, skew, folder):
         lines.append(f"vdd_{block} vdd_{block} 0 {vdd}")
         lines.append(f"x{block} vdd_{block} vssa {pins} {block}")
 
-    start = (BIAS_CYCLES - 2) * PERIOD
-    lines += [".control", "set num_threads=1", "option method=trap",
-              f"tran 10p {total * PERIOD:.6e} {start:.6e} 200p",
+    # KLU gave the same zeros within 0.1 ps as the default sparse solver, in about two
+    # thirds of the time (scratch runs h_pump/e/D_tt and K_tt)
+    start = max(0, segments[0][3] - 2) * PERIOD
+    lines += [".control", "set num_threads=1", "option method=trap", "option klu",
+              f"tran 10p {total * PERIOD:.6e} {start:.6e} {MAX_STEP:.3e}",
               f"let charge = {CHARGE_CAPACITANCE:g} * (v(qctl) - v(qctl)[0])",
               *[f"let supply_{block} = -i(vdd_{block})" for block in BLOCKS],
               "set wr_singlescale", "set wr_vecnames",
@@ -221,7 +245,7 @@ def deck(header, netlist, vdd, segments, total, skew, folder):
     return "\n".join(lines) + "\n"
 
 
-def skew_deck(header, netlist, vdd, folder):
+def skew_deck(header, netlist, vdd, folder, step=5e-12):
     """A short run of the clock paths alone, for the delay of ref_pfd behind the feedback input."""
     lines = ["* Pump bench clock skew", f".include {header}", f".include {netlist}", CLOCK_BUFFER,
              f"vdd vdda 0 {vdd}", "vss vssa 0 0",
@@ -233,11 +257,59 @@ def skew_deck(header, netlist, vdd, folder):
              f"vc_en en 0 {vdd}",
              "xpfd vdda vssa ref_pfd fb_clk en up upb dn dnb pfd",
              ".control", "set num_threads=1", "option method=trap",
-             f"tran 5p {3 * PERIOD:.6e}",
+             f"tran {step:g} {3 * PERIOD:.6e}",
              "set wr_singlescale", "set wr_vecnames",
              f"wrdata {folder / 'skew.dat'} v(ref_pfd) v(fb_clk) v(up) v(dn) v(rst)",
              ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def bias_drift(time, ib_cp, segments):
+    """Change of mean ib_cp between the last lead-in cycle and the first measured cycle.
+
+    Both cycles run at the first phase, so a settled bias gives the same mean.
+    """
+    cycles = (segments[0][3] - 1, segments[0][3] + SETTLE_CYCLES)
+    levels = [measure.average(time, ib_cp, cycle * PERIOD, (cycle + 1) * PERIOD) for cycle in cycles]
+    return levels[1] - levels[0]
+
+
+def segment_results(time, charge, reference, feedback, segments):
+    """Measured phase at the detector pins and net charge a cycle, keyed by (vctrl, icp, phase).
+
+    The window of a measured cycle runs from WINDOW_OFFSET in the cycle before to the same
+    point of the cycle, so it holds the reference edge, the reset and the pulses of the cycle.
+    """
+    results = {}
+    for vctrl, icp, phase, first in segments:
+        begin = (first + SETTLE_CYCLES - 1) * PERIOD + WINDOW_OFFSET
+        end = begin + MEASURE_CYCLES * PERIOD
+        if begin < time[0] or end > time[-1]:
+            raise measure.MeasurementError(f"window {begin:.4e} to {end:.4e} s is outside the record")
+        net = (np.interp(end, time, charge) - np.interp(begin, time, charge)) / MEASURE_CYCLES
+        inside = reference[(reference > begin) & (reference < end)]
+        if len(inside) != MEASURE_CYCLES:
+            raise measure.MeasurementError(f"{len(inside)} ref_pfd edges in a window of {MEASURE_CYCLES}")
+        measured = float(np.mean(measure.phase_errors(inside, feedback, PERIOD)))
+        results[(vctrl, icp, phase)] = (measured, float(net))
+    return results
+
+
+def case_zeros(results):
+    """Zero of the net charge and the pump current from the slope, for every vctrl and icp.
+
+    Returns (tag, zero, current, extrapolated) in the order of VCTRL_LEVELS and ICP_CODES.
+    """
+    cases = []
+    for vctrl in VCTRL_LEVELS:
+        for icp in ICP_CODES:
+            points = [results[(vctrl, icp, phase)] for phase in PHASES]
+            phases = [p for p, _ in points]
+            charges = [q for _, q in points]
+            zero, extrapolated = measure.zero_of_samples(phases, charges)
+            current = (charges[-1] - charges[0]) / (phases[-1] - phases[0])
+            cases.append((f"v{int(round(vctrl * 10)):02d}_icp{icp}", zero, current, extrapolated))
+    return cases
 
 
 def main():
@@ -247,7 +319,10 @@ def main():
     progress(f"pump bench at {env['corner']}, vdd = {vdd} V, run folder {folder}")
 
     # Measure the reference path delay
-    spicerun.run(skew_deck(header, netlist, vdd, folder), folder, "skew")
+    # The delay only places the feedback edges and the grid, and the phases are read from the
+    # main run, so a 20 ps step is enough (1669.3 against 1664.1 ps at 5 ps, ff_cold, scratch run
+    # h_pump/e/D_ffc and run h_pump/old_ff_cold).
+    spicerun.run(skew_deck(header, netlist, vdd, folder, SKEW_STEP), folder, "skew")
     data = measure.read_wrdata(folder / "skew.dat", ["v(ref_pfd)", "v(fb_clk)", "v(up)", "v(dn)", "v(rst)"])
     reference = measure.crossings(data["time"], data["v(ref_pfd)"], half, "rise")
     feedback = measure.crossings(data["time"], data["v(fb_clk)"], half, "rise")
@@ -260,55 +335,40 @@ def main():
         raise measure.MeasurementError("no up pulses in the skew run")
 
     # Run every case in one session, so one mismatch draw serves them all
-    segments, total = schedule()
-    progress(f"{len(segments)} segments, {total} reference cycles")
-    spicerun.run(deck(header, netlist, vdd, segments, total, -skew, folder), folder, "pump")
     supplies = [f"supply_{block}" for block in BLOCKS]
-    data = measure.read_wrdata(folder / "pump.dat", ["v(ref_pfd)", "v(fb_clk)", "v(ib_cp)", "charge", *supplies])
+    for bias_cycles in (BIAS_CYCLES, LONG_BIAS_CYCLES):
+        segments, total = schedule(bias_cycles)
+        progress(f"{len(segments)} segments, {total} reference cycles")
+        spicerun.run(deck(header, netlist, vdd, segments, total, -skew, folder), folder, "pump")
+        data = measure.read_wrdata(folder / "pump.dat", ["v(ref_pfd)", "v(fb_clk)", "v(ib_cp)", "charge",
+                                                         *supplies])
+
+        # Check that the bias had settled
+        drift = bias_drift(data["time"], data["v(ib_cp)"], segments)
+        progress(f"ib_cp moved {drift * 1e3:+.3f} mV up to the first measurement")
+        if abs(drift) <= IB_CP_DRIFT:
+            break
+        progress(f"more than {IB_CP_DRIFT * 1e3:g} mV: the bias has not settled")
+    else:
+        raise measure.MeasurementError(f"ib_cp moved {drift * 1e3:+.3f} mV up to the first measurement "
+                                       f"after {LONG_BIAS_CYCLES} cycles: the bias has not settled")
     time = data["time"]
     reference = measure.crossings(time, data["v(ref_pfd)"], half, "rise")
     feedback = measure.crossings(time, data["v(fb_clk)"], half, "rise")
 
-    # Check that the bias had settled, on two cycles of equal phase up to the first measurement
-    cycles = [BIAS_CYCLES - 1, BIAS_CYCLES + SETTLE_CYCLES]
-    levels = [measure.average(time, data["v(ib_cp)"], cycle * PERIOD, (cycle + 1) * PERIOD) for cycle in cycles]
-    drift = levels[1] - levels[0]
-    progress(f"ib_cp moved {drift * 1e3:+.3f} mV over the {cycles[1] - cycles[0]} cycles up to the first measurement")
-    if abs(drift) > IB_CP_DRIFT:
-        raise measure.MeasurementError(f"ib_cp moved {drift * 1e3:+.3f} mV up to the first measurement, "
-                                       f"more than {IB_CP_DRIFT * 1e3:g} mV: the bias has not settled")
-
-    # Charge per cycle and phase at the detector pins, segment by segment
-    results = {}
-    for vctrl, icp, phase, first in segments:
-        begin = (first + SETTLE_CYCLES - 1) * PERIOD + WINDOW_OFFSET
-        end = begin + MEASURE_CYCLES * PERIOD
-        charge = (np.interp(end, time, data["charge"]) - np.interp(begin, time, data["charge"]))
-        charge /= MEASURE_CYCLES
-        inside = reference[(reference > begin) & (reference < end)]
-        if len(inside) != MEASURE_CYCLES:
-            raise measure.MeasurementError(f"{len(inside)} ref_pfd edges in a window of {MEASURE_CYCLES}")
-        measured = float(np.mean(measure.phase_errors(inside, feedback, PERIOD)))
-        results[(vctrl, icp, phase)] = (measured, charge)
+    # Charge per cycle and phase at the detector pins
+    results = segment_results(time, data["charge"], reference, feedback, segments)
+    for (vctrl, icp, _), (measured, charge) in results.items():
         progress(f"vctrl {vctrl} V icp {icp} phase {measured * 1e12:+7.1f} ps charge {charge * 1e15:+8.3f} fC")
 
     # Zero of the net charge and the pump currents from the slopes
     errors = []
-    for vctrl in VCTRL_LEVELS:
-        for icp in ICP_CODES:
-            points = [results[(vctrl, icp, phase)] for phase in PHASES]
-            phases = [p for p, _ in points]
-            charges = [q for _, q in points]
-            zero, extrapolated = measure.zero_of_samples(phases, charges)
-            if extrapolated:
-                progress(f"vctrl {vctrl} V icp {icp}: the zero lies outside the phases, extrapolating")
-            current = (charges[-1] - charges[0]) / (phases[-1] - phases[0])
-            tag = f"v{int(round(vctrl * 10)):02d}_icp{icp}"
-            measure.print_figure(f"phase_error_{tag}_ps", zero * 1e12)
-            measure.print_figure(f"current_{tag}_ua", current * 1e6)
-            for phase, (measured, charge) in zip(PHASES, points):
-                progress(f"{tag} phase {measured * 1e12:+.1f} ps charge {charge * 1e15:+.4f} fC")
-            errors.append(zero)
+    for tag, zero, current, extrapolated in case_zeros(results):
+        if extrapolated:
+            progress(f"{tag}: the zero lies outside the phases, extrapolating")
+        measure.print_figure(f"phase_error_{tag}_ps", zero * 1e12)
+        measure.print_figure(f"current_{tag}_ua", current * 1e6)
+        errors.append(zero)
 
     for block in BLOCKS:
         average = measure.average(time, data[f"supply_{block}"], time[0], time[-1])

@@ -17,11 +17,16 @@ EDGE = 100e-12
 VCTRL_LEVELS = (0.6, 0.9, 1.2)
 ICP_CODES = (0, 7)
 PHASES = (-300e-12, -100e-12, 0.0, 100e-12, 300e-12)
-WARMUP_CYCLES = 3
+WARMUP_CYCLES = 2
 SETTLE_CYCLES = 1
 MEASURE_CYCLES = 1
 WINDOW_OFFSET = 12e-9
-MAX_STEP = 200e-12
+# The pulses and resets come from sources, whose breakpoints set the steps around them, so the
+# quiet rest of the cycle runs at up to 1 ns. With KLU, 1 ns steps and 2 warm-up cycles in place
+# of the default solver, 200 ps and 3 cycles, the 30 net charges at tt moved by 0.02 fC at most
+# and the zeros by 0.4 ps at most (scratch run h_pump/e/P3_tt against run base/pump_cell,
+# extracted pump).
+MAX_STEP = 1e-9
 # At the default reltol of 1e-3 the net charge scatters by about 0.05 fC with the time steps,
 # which is 5 ps at icp = 0.
 RELTOL = 1e-4
@@ -167,7 +172,7 @@ def deck(header, netlist, vdd, vctrl, icp, phases, name):
     lines.append("xpump vdd_pump vssa up upb dn dnb rst rstb icp0 icp1 icp2 ib_cp ib_ugb vctrl vint pump")
 
     start = (WARMUP_CYCLES - 1) * PERIOD
-    lines += [".control", "set num_threads=1", "option method=trap", f"option reltol={RELTOL:g}",
+    lines += [".control", "set num_threads=1", "option method=trap", f"option reltol={RELTOL:g}", "option klu",
               f"tran 10p {cycles * PERIOD:.6e} {start:.6e} {MAX_STEP:.3e}",
               "let hold = i(vhold_ctrl) + i(vhold_int)",
               "let charge = integ(hold)",

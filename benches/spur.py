@@ -4,7 +4,6 @@
 import resource
 import sys
 import time
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,20 +22,31 @@ F_REF = loop.F_REF
 PERIOD = loop.PERIOD
 EDGE = 100e-12
 GAIN_STEP = 0.02
-WORKERS = 2
+WORKERS = 1
 
 # Run lengths in reference cycles
-BIAS_CYCLES = 100
+# From the operating point the servo of the bias cell starts with its gate at vdda. With the
+# whole bench it settles in some 90 cycles at tt, but ib_cp and the pump's mirrors are still
+# 3 mV off after 110 (run h_spurnoise/scratch_tt, schematic except the extracted pump). The bias
+# cell therefore settles alone in a short run, whose last state starts every later run, and the
+# pump's operating point is then already its running one. Alone it is still 0.5 mV off after
+# 100 cycles at ss_hot (run h_spurnoise/bc_ss).
+BIAS_CYCLES = 150
+START_CYCLES = 4
 SEARCH_SETTLE = 1
-LOCK_SETTLE = 3
-LOCK_CYCLES = 6
-# The idle pump settles over some 30 to 40 cycles at ss_hot, because ib_cp and vbuf drift once the
-# pulses stop, and the leakage through the off up switch follows the drop across its twin.
-LEAK_SETTLE = 35
+LOCK_SETTLE = 2
+LOCK_CYCLES = 3
+LEAK_SETTLE = 10
 LEAK_CYCLES = 5
 
-SEARCH_PHASES = (-450e-12, -200e-12, -50e-12, 50e-12, 200e-12)
-LOCK_OFFSETS = (-40e-12, 40e-12)
+# A lock run stops this long after its last measured cycle
+LOCK_TAIL = 1e-9
+
+# With vctrl and vint held, the zero lay 35 to 43 ps before the skew at every corner (runs
+# h_spurnoise/spur_v3_tt, spur_v3_ss_hot and spur_v3_ff_cold, schematic except the extracted
+# pump), so two phases bracket it and the lock runs place it exactly.
+SEARCH_PHASES = (-100e-12, 50e-12)
+LOCK_OFFSETS = (-30e-12, 30e-12)
 WINDOW_OFFSET = 12e-9
 GRID_STEP = 20e-12
 GRID_SPAN = 2e-9
@@ -63,6 +73,10 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def cpu_note():
+    return f"({cpu_seconds() / 60:.1f} min CPU)"
+
+
 def feedback_source(phases, vdd):
     """pwl() of the feedback source with one falling edge a cycle, phases[cycle] late."""
     points = [(0.0, vdd)]
@@ -81,21 +95,54 @@ def timing_grid(cycles, skew):
     The edges of ref_pfd and the pump pulses come nanoseconds after the last source
     breakpoint, where ngspice would take its longest steps and blur the phase.
     """
+    starts = [cycle * PERIOD + offset for cycle in cycles for offset in (0.0, skew - GRID_SPAN / 4)]
     points = [(0.0, 0.0)]
     value = 0.0
-    for cycle in cycles:
-        for begin in (cycle * PERIOD, cycle * PERIOD + skew - GRID_SPAN / 4):
-            for step in range(int(round(GRID_SPAN / GRID_STEP)) + 1):
-                value = 1.0 - value
-                points.append((begin + step * GRID_STEP, value))
+    for begin, end in ripple.merged_spans(starts, GRID_SPAN):
+        for step in range(int(round((end - begin) / GRID_STEP)) + 1):
+            value = 1.0 - value
+            points.append((begin + step * GRID_STEP, value))
     return pump.pwl(points)
 
 
-def deck(env, mode, vlock, icp, phases, save_from, state=None, grid=None, tag=None):
+def bias_deck(env, cycles):
+    """Reference clock, nocg and bias cell alone, the bias outputs into diode loads."""
+    vdd, folder = env["vdd"], env["dir"]
+    lines = ["* Spur bench, bias settling", f".include {env['header']}", f".include {env['netlist']}",
+             pump.CLOCK_BUFFER, f"vdd vdda 0 {vdd}", "vss vssa 0 0",
+             f"vrefsrc refsrc 0 pulse({vdd} 0 0 {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})",
+             "xrefbuf vdda vssa refsrc ref_clk clock_buffer", "cref ref_clk 0 20f",
+             "vc_pd c_pd 0 0", "rc_pd c_pd pd 1k",
+             f"xnocg vdda vssa {BLOCKS['nocg']} nocg", f"xbias vdda vssa {BLOCKS['bias']} bias"]
+    for pin in ("ib_cp", "ib_ugb", "ib_vccs"):
+        lines.append(f"xld_{pin} {pin} {pin} vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58")
+    stop = cycles * PERIOD
+    lines += [".control", "set num_threads=1", "option method=trap", f"tran 10p {stop:.6e} {stop - PERIOD:.6e} 1n",
+              "set filetype=ascii", f"write {folder / 'bias.raw'}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def settled_bias(env):
+    """Node voltages of the bias cell at the end of its settling run, on a period boundary."""
+    spicerun.run(bias_deck(env, BIAS_CYCLES), env["dir"], "bias")
+    raw = measure.read_ascii_raw(env["dir"] / "bias.raw")
+    if abs(raw["time"][-1] - BIAS_CYCLES * PERIOD) > 1e-12:
+        raise measure.MeasurementError(f"the bias run ends at {raw['time'][-1]:.6e} s, not on a period")
+    state = ripple.final_state(raw, ("xbias.",))
+    (env["dir"] / "bias.raw").unlink()
+    for node in ("xbias.gate_filt", "xbias.cp_mirror", "xbias.hold"):
+        if node not in state:
+            raise measure.MeasurementError(f"the bias run has no node {node}")
+    progress("bias cell settled: " + ", ".join(f"{node} {state[node] * 1e3:.1f} mV"
+                                               for node in ("xbias.gate_filt", "xbias.cp_mirror", "xbias.hold")))
+    return state
+
+
+def deck(env, mode, vlock, icp, phases, save_from, state=None, grid=None, tag=None, stop=None):
     """Transient deck of the reference side, detector, pump, filter and vccs input.
 
-    mode is 'search' (vctrl held by a source, its charge recorded), 'lock' (vctrl free) or
-    'leak' (vctrl and vint held, pump idle, reset open).
+    mode is 'search' (vctrl and vint held by sources, their charge recorded), 'lock' (vctrl and
+    vint free) or 'leak' (vctrl and vint held, pump idle, reset open).
     """
     vdd, folder = env["vdd"], env["dir"]
     lines = [f"* Spur bench, {mode} run", f".include {env['header']}", f".include {env['netlist']}",
@@ -127,9 +174,8 @@ def deck(env, mode, vlock, icp, phases, save_from, state=None, grid=None, tag=No
 
     # Held nodes
     if mode in ("search", "leak"):
-        lines += [f"vhold_vctrl hold_vctrl 0 {vlock}", "rhold_vctrl hold_vctrl vctrl 10"]
-    if mode == "leak":
-        lines += [f"vhold_vint hold_vint 0 {vlock}", "rhold_vint hold_vint vint 10"]
+        for node in ("vctrl", "vint"):
+            lines += [f"vhold_{node} hold_{node} 0 {vlock}", f"rhold_{node} hold_{node} {node} 10"]
     initial = dict(state or {})
     initial.update({"vctrl": vlock, "vint": vlock})
     lines += [f".ic v({node})={value:.9g}" for node, value in initial.items()]
@@ -139,13 +185,13 @@ def deck(env, mode, vlock, icp, phases, save_from, state=None, grid=None, tag=No
     # Long steps while the bias settles, the grid sets them where the charge is measured
     # The lock runs need reltol = 1e-4, because at the default the fundamental of a ripple of
     # a few hundred microvolts on 0.9 V reads 40% low and the drift moves by 30 ps of phase.
-    stop = len(phases) * PERIOD
+    stop = stop or len(phases) * PERIOD
     longest = "50p" if mode == "lock" else "200p"
     accuracy = " reltol=1e-4" if mode == "lock" else ""
     lines += [".control", "set num_threads=1", f"option method=trap{accuracy}",
               f"tran 10p {stop:.6e} {save_from:.6e} {longest}", "set wr_singlescale", "set wr_vecnames"]
     if mode == "search":
-        lines += ["let charge = integ(i(vhold_vctrl))",
+        lines += ["let charge = integ(i(vhold_vctrl) + i(vhold_vint))",
                   f"wrdata {folder / 'search.dat'} v(ref_pfd) v(fb_clk) charge",
                   "set filetype=ascii", f"write {folder / 'search.raw'}"]
     elif mode == "lock":
@@ -168,7 +214,7 @@ def lock_point(env):
 def oscillator_gain(env, band, vlock):
     """Gain in Hz/V of vccs and ring from two points GAIN_STEP either side of vlock."""
     points = [(band, round(vlock + sign * GAIN_STEP, 4)) for sign in (-1, 1)]
-    found = loop.oscillator_points(env, points, 1, "gain", lambda _, vctrl: loop.TARGET)
+    found = loop.oscillator_points(env, points, WORKERS, "gain", lambda _, vctrl: loop.TARGET)
     low, high = (found[point] for point in points)
     if not high > low:
         raise measure.MeasurementError(f"the oscillator does not speed up with vctrl: {low:.6g} and {high:.6g} Hz")
@@ -179,24 +225,28 @@ def oscillator_gain(env, band, vlock):
 
 def search_schedule(skew):
     """Feedback phase of every cycle of the search run and its measured cycles."""
-    phases = [skew + SEARCH_PHASES[0]] * BIAS_CYCLES
+    phases = [skew + SEARCH_PHASES[0]] * START_CYCLES
     measured = []
     for phase in SEARCH_PHASES:
         phases += [skew + phase] * (SEARCH_SETTLE + 1)
         measured.append((phase, len(phases) - 1))
-    phases.append(phases[-1])
     return phases, measured
 
 
-def zero_charge_phase(env, vlock, icp, skew):
-    """Feedback phase of zero net charge per cycle, and the settled node voltages."""
+def zero_charge_phase(env, vlock, icp, skew, bias):
+    """Feedback phase of zero net charge per cycle, and the settled node voltages.
+
+    Both vctrl and vint are held, and the net charge is the sum through both sources. With vint
+    free, it would take tens of cycles to settle below vctrl by the reset pedestal (3.8 mV at
+    ff_cold), and its charge would swamp the pump's.
+    """
     phases, measured = search_schedule(skew)
-    save_from = (BIAS_CYCLES - 1) * PERIOD
+    save_from = (START_CYCLES - 1) * PERIOD
 
     # Grid every cycle from the first window on, because a window that starts in a cycle of
     # long steps and ends in one on the grid reads up to 5 fC off
     grid = timing_grid(range(measured[0][1] - 1, len(phases)), skew)
-    spicerun.run(deck(env, "search", vlock, icp, phases, save_from, grid=grid), env["dir"], "search")
+    spicerun.run(deck(env, "search", vlock, icp, phases, save_from, bias, grid=grid), env["dir"], "search")
     data = measure.read_wrdata(env["dir"] / "search.dat", ["v(ref_pfd)", "v(fb_clk)", "charge"])
     samples = []
     for phase, cycle in measured:
@@ -236,14 +286,21 @@ def skew_of_reference(env):
 # Lock and leakage runs
 
 def lock_ripple(env, vlock, icp, phase, state, name):
-    """Phasor of vctrl at f_ref and its drift a cycle, with the feedback at phase."""
-    total = LOCK_SETTLE + LOCK_CYCLES + 1
+    """Phasor of vctrl at f_ref and the drift of vint a cycle, with the feedback at phase.
+
+    Every reset returns vctrl to vint, so both drift alike, but the cycle means of vctrl
+    scatter by tens of microvolts with the time steps of its pulses and vint's do not.
+    """
+    total = LOCK_SETTLE + LOCK_CYCLES
     save_from = (LOCK_SETTLE - 1) * PERIOD
-    spicerun.run(deck(env, "lock", vlock, icp, [phase] * total, save_from, state, tag=name), env["dir"], name)
+    lines = deck(env, "lock", vlock, icp, [phase] * (total + 1), save_from, state, tag=name,
+                 stop=total * PERIOD + LOCK_TAIL)
+    spicerun.run(lines, env["dir"], name)
     names = ["v(ref_pfd)", "v(fb_clk)", "v(vctrl)", "v(vint)", "v(up)", "v(dn)"]
     data = measure.read_wrdata(env["dir"] / f"{name}.dat", names)
     start = LOCK_SETTLE * PERIOD
-    phasor, drift = ripple.fundamental(data["time"], data["v(vctrl)"], F_REF, start, LOCK_CYCLES)
+    drift = ripple.cycle_drift(data["time"], data["v(vint)"], F_REF, start, LOCK_CYCLES)
+    phasor, _ = ripple.fundamental(data["time"], data["v(vctrl)"], F_REF, start, LOCK_CYCLES, drift=drift)
     inside = data["time"] >= start
     spread = float(np.ptp(data["v(vctrl)"][inside]))
     mean = measure.average(data["time"], data["v(vctrl)"], start, start + LOCK_CYCLES * PERIOD)
@@ -258,7 +315,11 @@ def lock_ripple(env, vlock, icp, phase, state, name):
 
 
 def leakage(env, vlock, icp, state):
-    """Mean currents into vctrl and vint held at vlock, pump idle and reset open."""
+    """Mean currents into vctrl and vint held at vlock, pump idle and reset open.
+
+    The run starts from the settled bias cell and the pump's operating point, which is its idle
+    state, so that ib_cp and vbuf do not drift as they do after the pulses stop.
+    """
     total = LEAK_SETTLE + LEAK_CYCLES
     save_from = (LEAK_SETTLE - 1) * PERIOD
     spicerun.run(deck(env, "leak", vlock, icp, [PERIOD / 4] * (total + 1), save_from, state), env["dir"], "leak")
@@ -277,53 +338,44 @@ def main():
     started = time.monotonic()
     progress(f"spur bench at {env['corner']}, vdd = {env['vdd']} V, run folder {env['dir']}")
 
-    # Find the lock point as the controller would
+    # Find the lock point as the controller would, and the gain there
     band, icp, vlock = lock_point(env)
-    progress(f"lock point: band {band}, icp {icp}, vctrl {vlock:.4f} V ({cpu_seconds() / 60:.1f} min CPU)")
-
-    # Measure the gain beside the zero-charge search
-    with ThreadPoolExecutor(2) as pool:
-        gain_job = pool.submit(oscillator_gain, env, band, vlock)
-        skew = skew_of_reference(env)
-        progress(f"ref_pfd lags the feedback input by {skew * 1e12:.1f} ps")
-        phase, state = zero_charge_phase(env, vlock, icp, skew)
-        gain = gain_job.result()
-    progress(f"zero net charge with the feedback {phase * 1e12:.1f} ps after the reference, "
-             f"{len(state)} nodes carried to the next runs ({cpu_seconds() / 60:.1f} min CPU)")
+    progress(f"lock point: band {band}, icp {icp}, vctrl {vlock:.4f} V {cpu_note()}")
+    gain = oscillator_gain(env, band, vlock)
     measure.print_figure("kvco_mhz_per_v", gain / 1e6)
     rules = loop.controller_parameters()
     low, high = ripple.gain_range(rules["TRIM_TARGET"], rules["COUNT_CYCLES"], loop.WINDOW, loop.DIVIDE, F_REF)
-    progress(f"the gain trim keeps icp inside 0 to 7 from {low / 1e6:.1f} to {high / 1e6:.1f} MHz/V at N = {loop.DIVIDE}")
+    progress(f"the gain trim keeps icp inside 0 to 7 from {low / 1e6:.1f} to {high / 1e6:.1f} MHz/V at N = {loop.DIVIDE} "
+             f"{cpu_note()}")
+
+    # Settle the bias cell, then search the zero-charge phase from there
+    skew = skew_of_reference(env)
+    progress(f"ref_pfd lags the feedback input by {skew * 1e12:.1f} ps")
+    bias = settled_bias(env)
+    phase, state = zero_charge_phase(env, vlock, icp, skew, bias)
+    progress(f"zero net charge with the feedback {phase * 1e12:.1f} ps after the reference, "
+             f"{len(state)} nodes carried to the next runs {cpu_note()}")
 
     # Place the zero by the drift of lock runs either side of the search's zero
-    # The held vctrl of the search and the free vctrl of a lock run place the zero tens of
-    # picoseconds apart, and a residual charge leaves a step on C_prop for most of the
-    # period. So the zero is placed by the drift of lock runs, and a third run is made there.
-    with ThreadPoolExecutor(2) as pool:
-        jobs = {offset: pool.submit(lock_ripple, env, vlock, icp, phase + offset, state, f"lock{index}")
-                for index, offset in enumerate(LOCK_OFFSETS)}
-        runs = {phase + offset: job.result() for offset, job in jobs.items()}
-    first, second = sorted(runs)
-    _, weight = ripple.phasor_at_zero_drift(runs[first], runs[second])
-    zero = first + weight * (second - first)
-    progress(f"zero drift expected with the feedback {zero * 1e12:.1f} ps after the reference")
-
-    # Run the lock at the zero beside the leakage run
-    with ThreadPoolExecutor(2) as pool:
-        lock_job = pool.submit(lock_ripple, env, vlock, icp, zero, state, "lock2")
-        parts = leakage(env, vlock, icp, state)
-        runs[zero] = lock_job.result()
-
-    # Interpolate with the nearest earlier run of the other sign of drift
-    drift = runs[zero][1]
-    opposite = [other for other in (first, second) if runs[other][1] * drift < 0] or [first, second]
-    other = min(opposite, key=lambda value: abs(value - zero))
-    phasor, weight = ripple.phasor_at_zero_drift(runs[zero], runs[other])
-    if not 0 <= weight <= 1:
-        progress("the zero drift lies outside the runs, extrapolating")
+    # A residual charge leaves a step on C_prop for most of the period, so the phasor is read
+    # where a free vctrl stops drifting. Both the drift and the phasor are linear in the phase
+    # there, and a third run is made only when the first two do not bracket the zero.
+    runs = {}
+    for index, offset in enumerate(LOCK_OFFSETS):
+        runs[phase + offset] = lock_ripple(env, vlock, icp, phase + offset, state, f"lock{index}")
+    zero, phasor, extrapolated = ripple.zero_drift_point(runs)
+    if extrapolated:
+        progress(f"zero drift expected with the feedback {zero * 1e12:.1f} ps after the reference")
+        runs[zero] = lock_ripple(env, vlock, icp, zero, state, f"lock{len(runs)}")
+        zero, phasor, extrapolated = ripple.zero_drift_point(runs)
+        if extrapolated:
+            progress("the zero drift lies outside the runs, extrapolating")
     amplitude = abs(phasor)
-    progress(f"zero drift with the feedback {(zero + weight * (other - zero)) * 1e12:.1f} ps after the reference; "
-             f"vctrl fundamental at {F_REF / 1e6:.0f} MHz there {amplitude * 1e6:.3f} uV")
+    progress(f"zero drift with the feedback {zero * 1e12:.1f} ps after the reference; "
+             f"vctrl fundamental at {F_REF / 1e6:.0f} MHz there {amplitude * 1e6:.3f} uV {cpu_note()}")
+
+    # Idle pump from the settled bias cell
+    parts = leakage(env, vlock, icp, bias)
     measure.print_figure("ripple_uv", amplitude * 1e6)
     measure.print_figure("spur_dbc", ripple.spur_dbc(gain, amplitude, F_REF))
     measure.print_figure("leakage_vctrl_pa", parts["vctrl"] * 1e12)

@@ -15,7 +15,7 @@ import spicerun  # noqa: E402
 BANDS = tuple(range(8))
 LEVELS = (0.6, 0.75, 1.05, 1.2)
 KV = oscillator.KV_DEFAULT
-WORKERS = 2
+WORKERS = 1
 
 # Typical-corner tuning, used only to size the time step and the run length. The two extreme
 # points are run first with wide margins, and their measured ratio to the estimate sizes the

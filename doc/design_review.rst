@@ -221,3 +221,31 @@ Review of the first whole loop
        settles the core before the fast blocks start, and runs 60 reference cycles.
      - Exists: CI prints each bench's wall time, and the noise bench kicks only the ring's
        phase and starving-device nodes, 39 kicks in one transient.
+
+Review of the release candidate
+-------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Answer in the design
+     - Covered by
+   * - M1
+     - The sign-off did not fit its machine. On a clean clone with 8 cores the whole run took
+       130 minutes and timed out in the loop and model benches. Counted over every run
+       (corners, temperature ends, samples, faults and both configurations) it needed about
+       700 CPU-minutes, against CI's 120 minutes on a machine that may have 2 cores.
+     - high
+     - A budget of 200 CPU-minutes for the whole run. Every bench runs one simulation at a
+       time, so signoff's count of one core a bench holds, and the two configurations run one
+       after the other. The loop bench takes the specification's two-run form: a settling run
+       with an oscillator and divider stand-in fitted at the corner, then the whole core on
+       transistors from the lock point. The 60-cycle transistor run is ``make loop-full``.
+       The C_prop fault reruns a short model bench.
+     - Exists: ``make test`` prints each bench run's wall and CPU minutes, the total and the
+       whole run's wall time (tools/bench_times.py, from the usage record that
+       tools/timed.py writes into every run folder); the clean-clone CI run.

@@ -393,16 +393,6 @@ vctrl to vint coupling
 Spur bench
 ----------
 
-Leakage read while the bias was still ringing
-   The first leakage run started from the steady nodes of the search run only (peak to peak
-   below 5 mV over a period). The switched-capacitor nodes of the bias were left to the
-   operating point, the servo was kicked at time zero and rang over some 30 cycles (gate_filt
-   moved from 811 to 1024 mV and back), and the vctrl source read -25 to +122 pA a cycle
-   against a settled -0.3 pA at tt (scratch run of 40 cycles). Every run after the search now
-   starts from the search run's last sample of every node, taken exactly on a period boundary,
-   so the clocked nodes start in phase. At tt the leakage was then steady within 0.1 pA from
-   the first cycle.
-
 Ripple lost at the default reltol
    At reltol = 1e-3 the lock run read a fundamental of 145 uV and a drift of +1 uV a cycle.
    The tolerance on 0.9 V is about 1 mV, more than the ripple itself. With reltol = 1e-4 it
@@ -434,20 +424,47 @@ Search charge read across the edge of the time-step grid
    first window on, and the searched phases span -450 to +200 ps to leave room for the reset
    pedestal, which is largest at ff_cold (zero at -124 ps there, run c_ff_cold2).
 
-Idle pump still settling in the leakage run
-   Started from the search run's last state at ss_hot, the vctrl current read -162 to -129 pA
-   over cycles 3 to 7, and a 50-cycle scratch run of the same deck reached -17 pA, against
-   -14 pA steady in an earlier run whose search ended at another phase. Once the pulses stop,
-   ib_cp and vbuf drift over some 300 ns, and the subthreshold current of the off up switch
-   follows the drop across its on twin. The leakage run now settles for 35 cycles at 200 ps
-   steps (37 s for 50 cycles at ss_hot) before its 5 measured cycles.
+Bias cell still settling after 100 cycles
+   From its operating point the bias servo starts with its gate at vdda. At tt ib_cp and the
+   pump's vbn were still 3 mV off after 110 cycles (629.5 against 626.5 mV, run
+   h_spurnoise/scratch_tt), so the search charges read up to 19% low at tt and 33% at ss_hot,
+   and the runs that followed drifted. The first leakage run, started from the search run's
+   steady nodes, saw the servo kicked at time zero ring over some 30 cycles. The bias cell,
+   reference clock and nocg now settle alone for 150 cycles (about 8 s), and every later run
+   starts from their state. Alone the bias is still 0.5 mV off after 100 cycles at ss_hot (run
+   h_spurnoise/bc_ss).
 
-Bench time on the extracted pump
-   The notes above were found with the schematic pump. Once the drawn pump replaced it, a corner
-   took 7.4 to 8.0 min of ngspice CPU (runs c_tt_final, c_tt_final2, c_ss_hot_final) against 4.7
-   to 5.4 min on the schematic, mostly in the 111-cycle search run. The lock runs were cut from
-   4 + 8 to 3 + 6 cycles and the leakage settling from 45 to 35 cycles, which still leaves the
-   bench above the 6 min aimed at.
+Drift of vctrl scattered with the time steps
+   Cycle means of vctrl jumped by about 30 µV from cycle to cycle. One lock run read -56.6 or
+   -51.5 µV a cycle depending on its window, and the ss_hot spur read -70.9 or -85.6 dBc in two
+   runs. The drift is now read from vint, which follows vctrl at every reset and changes
+   smoothly. The old lock records then give -53.95, -79.9 and -50.2 dBc at tt, ss_hot and
+   ff_cold, whatever the window. At ss_hot the spur sits near a null of the ripple phasor, which
+   is why the old scatter moved it so much.
+
+Search with vint free after a short start
+   At ff_cold vint had not settled below vctrl by the reset pedestal, and its charge swamped the
+   pump's. The windows read +0.53, +0.43 and +2.03 fC and the zero landed 546 ps off (run
+   h_spurnoise/spur_v2_ff_cold). The search now holds vint too and sums both sources' charge,
+   and its zero lies within 0.5 to 7 ps of the lock runs' zero.
+
+Overlapping time-step grid at tt
+   The skew (2.23 ns) is shorter than the grid span plus its lead (2.5 ns), so ngspice warned
+   of non-increasing PWL points. The spans are now merged.
+
+Idle pump leakage not settled
+   Started from the search state, the leakage still drifted after 35 cycles (66 to 74 pA at
+   ss_hot). Started from the settled bias, 10 cycles come within 0.4% of a 40-cycle run (90.6
+   against 90.3 pA on vctrl at ss_hot, run h_spurnoise/scratch_ss).
+
+Spur bench time
+   On the extracted pump a corner took 7.1 to 8.5 CPU-minutes, mostly in the 111-cycle search
+   run. With the bias settled alone, a 4-cycle search at two phases, two lock runs of 2 + 3
+   cycles and 10 + 5 leakage cycles it takes 3.5 to 3.6 (runs h_spurnoise/spur_v5_*). Taking
+   the skew from the bias run with the feedback path and detector added raised that run from 8
+   to 30 to 41 s and read the skew 19 to 25 ps off. A 20 ps grid with 200 ps steps in the lock
+   runs cost 55 s against 37 s and moved the drift by 8 µV. A 1 ns step limit in the leakage run
+   saved 20% but moved the vctrl leakage from -1.6 to -2.2 pA at tt. None of these was kept.
 
 Pump benches
 ------------
@@ -570,6 +587,89 @@ Whole run over the hour
    periods, the model's Newton iterations and the pump bench's integrator), and the whole run
    of commit e055aaa took 55.5 minutes: the spec group 48.5 minutes, with the loop at ff_cold
    its longest run at 32.8 minutes, and the faults 6.7 minutes.
+
+Bench time
+----------
+
+These notes come from making the whole run fit 200 CPU-minutes. CPU figures are ngspice runs
+on a machine that was running other simulations too, so they vary by 15 to 40%.
+
+Whole core in the bias settling run
+   The loop bench's first settling of the bias cell ran the whole core without oscillator for
+   150 cycles, 2.3 CPU-minutes at tt (run lead.loop_tt1), because from its operating point the
+   switched-capacitor servo and the pump's 11 pF on ib_cp take 2.4 to 2.8 µs to settle. The
+   servo does not depend on what ib_cp drives, so the bench now settles the bias cell and nocg
+   alone (0.4 CPU-minutes) and the loop runs start from its nodes, with their operating point
+   giving ib_cp.
+
+Stand-in edges at the default truncation error
+   With the oscillator and divider stand-in and the default trtol, the reference edges of the
+   settling run wandered by up to 190 ps and fb_clk's by up to 320 ps from period to period
+   (runs lead.proto j_def, tt), because the truncation error of femtofarad nodes stays under
+   chgtol and the steps crossed whole edges. A 10 pF node on the stand-in's output did not
+   help. At trtol = 1 both wander by 2 ps, at 2.3 times the time points.
+
+XSPICE oscillator as the stand-in
+   The square code model placed its edges well but any 'A' device sets trtol to 1 for the
+   whole run, which then took 2.3 times as long as the behavioural source, and at a 100 ps
+   step limit it stopped with a time step too small (runs lead.proto q_*). The stand-in is a
+   behavioural phase integrator.
+
+Detector latch flipped by a long step
+   With a 2 ns step limit in the settling run, the detector's feedback latch flipped 6 ns after
+   the detector was enabled, with no edge on its inputs, and the loop started with a 5 ns down
+   pulse (run lead.loop_tt2). With 1 ns or 0.25 ns it switched on fb_clk as it should. The
+   settling runs use 0.5 ns.
+
+Detector enabled before the divider's first edge
+   The transistor run enabled the detector 17.7 ns after the ring started, before the divider's
+   first output edge at 19.0 ns, which the detector took as a feedback edge (run lead.loop_tt3).
+   The first period after the divider starts can also be short (10 ns there). The step now goes
+   to the first feedback edge after two periods, and the bench fails if the edge before it falls
+   after the enable.
+
+Relaxing vint in the loop-level pump bench
+   The preset left vint at vctrl, and a free vint then took tens of cycles to reach its offset
+   of 10 to 50 µV, still moving 1 to 4 µV a cycle after 40 relax cycles (run h_pump/e/O40_tt).
+   The held vctrl source took that charge in the measured cycles, which moved the zeros by up
+   to 34 ps (ff_cold, vctrl = 0.6 V, icp = 0: -15.2 ps in run h_pump/old_ff_cold against
+   18.8 ps in run h_pump/new_ff_cold) and by 5 to 9 ps at vctrl = 1.2 V, icp = 0 in every run.
+   With C·Δvint added back, the old runs agree with the new bench within 3.7 ps at tt, ss_hot,
+   ff_cold and samples 1 to 4. vint is now held at vctrl by its own source, and the integrator
+   sums both sources.
+
+Time of the loop-level pump bench
+   A run took 150 to 210 s of CPU for 90 cycles. With vint held, the charge comes within
+   0.015 fC of its settled value by the fourth cycle after a vctrl step and the third after a
+   code change, and the operating point starts ib_cp settled (it moved 0.001 mV at most). The
+   bench now does 38 cycles, vctrl outermost, with a 2-cycle lead-in that is rerun with 30 if
+   the ib_cp check fails, the 40 ps grid on the measured cycle only, 1 ns steps elsewhere, KLU
+   and a 20 ps skew run, about 50 s of CPU. An 80 ps grid (3.5 ps), no grid over the reset
+   (3.6 ps), a pulse window of -0.35 to 1.0 ns (12 ps) and 2 step plus 1 code cycles (1.3 ps)
+   moved the zeros and were dropped (runs h_pump/e/E_tt, F_tt, H_tt, G_tt).
+
+Time of the pump cell bench
+   KLU, 1 ns steps between pulses and 2 warm-up cycles took a tt run from 88.6 to 60.1 s of
+   CPU, with the zeros moving 0.4 ps at tt, 0.9 ps at ss_hot and 1.2 ps at ff_cold.
+
+Oscillator start from spread phases
+   Starting the ring with its phases at 2/3, 1/2 and 1/3 of vdd removed the start-up kick on vbp,
+   but the plates of switched-out band capacitors float and keep their starting charge, which
+   moved the frequency by up to 0.5% (runs h_osc/exp ic_c, ic_d, ic_e). Charging them by a 0.91
+   coupling model fixed that at 27 and -40 °C, but at 125 °C points still read 0.2 to 0.37% low
+   (run h_osc/vco_tt1). The ring still starts with every phase low, and an oscillator run now
+   runs every level of one band in one ngspice process, with vctrl changed by alter.
+
+Oscillator frequency on clk_out
+   At 400 MHz the 60 ps edges of clk_out scattered its periods by 0.26%, against 0.01% on the
+   ring phase ph0, so oscillator runs read the frequency on ph0 and the duty cycle on clk_out.
+   ngspice's bypass option saved 13% but moved the frequency by +0.15%, so it is not used.
+
+Pulse sources in the divider and gate benches
+   Pulse and PWL sources put time points at both corners of every ramp, 90 points a cycle in
+   the divider bench and 34,188 instead of about 19,900 in the gate sweep. Behavioural sources
+   with the same waveforms replaced them. A wrdata file name with a comma fails with "no such
+   vector", and the op command ignores .ic, so the ring settles at its balanced point there.
 
 Rows not met yet
 ----------------

@@ -52,6 +52,9 @@ package pll_params;
   real vco_freq [0:MAX_TEMPS-1][0:BANDS-1][0:MAX_POINTS-1];
   real kv_ratio [0:KV_CODES-1][0:MAX_POINTS-1];
 
+  // kv codes whose ratios were measured, one bit a code
+  int kv_codes = (1 << KV_CODES) - 1;
+
   // Set to 0 to stop clk_vco and clk_out edges from the oscillator, for long runs
   int vco_edges = 1;
 
@@ -146,6 +149,9 @@ package pll_params;
     end else if (name == "vco_points") begin
       ok = value >= 2 && value <= MAX_POINTS && value == $floor(value);
       if (ok) vco_points = int'(value);
+    end else if (name == "kv_codes") begin
+      ok = value >= 1 && value < (1 << KV_CODES) && value == $floor(value);
+      if (ok) kv_codes = int'(value);
     end else if (name == "vco_edges") vco_edges = int'(value);
     else if (name == "div_low_cycles") div_low_cycles = int'(value);
     else begin

@@ -120,8 +120,16 @@ module model_harness;
     lock_time = now_s() - started;
   endtask
 
+  // A kv code whose gain ratio the parameters lack fails the run, because the model has run it
+  // on the design ratio
+  task automatic check_kv();
+    if (((kv_codes >> ip.kv) & 1) == 0)
+      $fatal(1, "model_harness: kv = %0d is selected, but its gain ratio was not measured", ip.kv);
+  endtask
+
   task automatic report_ip(input bit locked, input real lock_time, input real f_max);
     logic [31:0] status, counts;
+    check_kv();
     apb_read(8'h14, status);
     apb_read(8'h18, counts);
     figure("locked", locked);
@@ -217,6 +225,7 @@ module model_harness;
         $fdisplay(trace_file, "%.9e %.4f %.6f %0d %0d %.4e", now_s(), temp_c, ip.vctrl, ip.band,
                   lock, ip_error);
     end
+    check_kv();
     figure("band_changes", band_changes);
     figure("lock_losses", lock_losses);
     figure("phase_losses", phase_losses);

@@ -81,6 +81,8 @@ module model_step;
     band_code = 3'(plus_int("band", 0));
     icp_code = 3'(plus_int("icp", 3));
     kv_code = 2'(plus_int("kv", 2));
+    if (((kv_codes >> kv_code) & 1) == 0)
+      $fatal(1, "model_step: kv = %0d is selected, but its gain ratio was not measured", kv_code);
     cint_code = 1'(plus_int("cint_sel", 0));
     step = plus_real("step_s", 1.25e-9);
     cycles = plus_int("cycles", 100);

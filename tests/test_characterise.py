@@ -80,6 +80,15 @@ def test_capacitances_known_answer():
     assert info["c_par_v1050_ff"] == pytest.approx(410.5)
 
 
+def test_capacitances_at_the_middle_alone():
+    values = {key: value for key, value in capacitance_values().items() if not key.endswith(("_750", "_1050"))}
+    result, info = ch.capacitances(values, levels=(ch.MIDDLE,))
+    assert result["c_par"] == pytest.approx(0.4e-12 + 9e-15)
+    assert list(info) == ["c_par_v0900_ff"]
+    with pytest.raises(ch.CharacterisationError, match="ctrl_total_750"):
+        ch.capacitances(values)
+
+
 def test_capacitances_negative_fails():
     values = capacitance_values()
     values["prop_900"] = -1.45e-12
@@ -133,6 +142,59 @@ def test_pump_currents_swapped_direction_fails():
     time, charge, segments = pump_charge(up, up)
     with pytest.raises(ch.CharacterisationError, match="not positive"):
         ch.pump_currents(time, -charge, segments)
+
+
+def test_pump_schedule_starts_after_the_settling_and_idles_as_asked():
+    segments, total = ch.pump_schedule([(1, ch.MIDDLE), (5, 0.6)], settle=40, idle=6)
+    assert segments[0] == ("idle", 1, ch.MIDDLE, 40)
+    assert [segment[0] for segment in segments] == ["idle", "up", "dn"] * 2
+    assert segments[1][3] == 46 and segments[3] == ("idle", 5, 0.6, 46 + 2 * ch.PULSE_CYCLES)
+    assert total == 40 + 2 * (6 + 2 * ch.PULSE_CYCLES)
+
+
+def test_pump_deck_starts_the_bias_from_the_given_state():
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.8}
+    started = ch.pump_deck(env, "/tmp", [(1, ch.MIDDLE)], {"gate": 0.8093, "hold": 0.657}, idle=6)
+    assert ".ic v(xbias.gate)=0.8093 v(xbias.hold)=0.657" in started
+    record = (ch.STARTED_SETTLE_CYCLES - 1 - ch.IB_CP_CHECK_CYCLES) * ch.PERIOD
+    assert f"tran 20p {(ch.STARTED_SETTLE_CYCLES + 6 + 2 * ch.PULSE_CYCLES) * ch.PERIOD + ch.SWITCH_OFFSET:.6e} " \
+        f"{record:.6e} 1n" in started
+    plain = ch.pump_deck(env, "/tmp", [(1, ch.MIDDLE)])
+    assert ".ic" not in plain
+    assert f"{(ch.SETTLE_CYCLES - 1 - ch.IB_CP_CHECK_CYCLES) * ch.PERIOD:.6e} 1n" in plain
+
+
+def bias_wave(final, start=None, tau=6 * ch.PERIOD, cycles=ch.BIAS_CYCLES):
+    time = np.linspace(0, cycles * ch.PERIOD, cycles * 20 + 1)
+    wave = {"time": time}
+    for index, node in enumerate(ch.BIAS_NODES):
+        begin = final[index] + 0.3 if start is None else start[index]
+        wave[f"v(xbias.{node})"] = final[index] + (begin - final[index]) * np.exp(-time / tau)
+    return wave
+
+
+def test_bias_state_reads_the_end_of_the_run():
+    final = [0.81, 0.8095, 0.657, 0.609]
+    state = ch.bias_state(bias_wave(final))
+    assert list(state) == list(ch.BIAS_NODES)
+    assert [state[node] for node in ch.BIAS_NODES] == pytest.approx(final, abs=1e-6)
+
+
+def test_bias_state_still_moving_fails():
+    with pytest.raises(ch.CharacterisationError, match="moved"):
+        ch.bias_state(bias_wave([0.81, 0.8095, 0.657, 0.609], tau=30 * ch.PERIOD))
+
+
+def test_bias_state_short_record_fails():
+    with pytest.raises(ch.CharacterisationError, match="ends"):
+        ch.bias_state(bias_wave([0.81, 0.8095, 0.657, 0.609], cycles=ch.BIAS_CYCLES - 5))
+
+
+def test_settling_drift_of_a_ramp():
+    time = np.linspace(0, 60 * ch.PERIOD, 6001)
+    level = 0.6 - 2e-6 * time / ch.PERIOD
+    drift = ch.settling_drift(time, level, settle=50, check=10)
+    assert drift == pytest.approx(-20e-6, rel=1e-6)
 
 
 # Timing
@@ -213,6 +275,17 @@ def test_oscillator_tables_kv_ratio():
     assert high > 1 > low
 
 
+def test_oscillator_tables_without_kv_points_keep_the_default_code_alone():
+    frequencies = frequencies_for((None,))
+    points = ch.oscillator_points((None,), 27.0, kv_points=False)
+    assert all(point[2] == ch.KV_DEFAULT for point in points)
+    params = ch.oscillator_tables({point: frequencies[point] for point in points}, (None,), 27.0, kv_points=False)
+    assert params["kv_codes"] == 1 << ch.KV_DEFAULT
+    assert params["kv_ratio[2][3]"] == 1.0
+    assert not any(name.startswith(("kv_ratio[0]", "kv_ratio[1]", "kv_ratio[3]")) for name in params)
+    assert ch.oscillator_tables(frequencies, (None,), 27.0)["kv_codes"] == 15
+
+
 def test_oscillator_tables_falling_band_fails():
     frequencies = frequencies_for((None,))
     frequencies[(2, 1.2, 2, None)] = frequencies[(2, 1.05, 2, None)] * 0.99
@@ -233,13 +306,55 @@ def test_oscillator_points_skip_the_corner_temperature():
     assert temps == {None, -40.0}
 
 
+def test_oscillator_points_keep_each_band_together_from_the_kv_band_out():
+    points = ch.oscillator_points((-40, None, 125), 27.0)
+    assert len(points) == 54 and len(set(points)) == 54
+    assert points[0] == (ch.KV_BAND, ch.MIDDLE, ch.KV_DEFAULT, None)
+    stages = [ch.oscillator_stage(point) for point in points]
+    assert stages == sorted(stages) and set(stages) == {0, 1, 2, 3}
+    groups = [(ch.oscillator_stage(point), point[0], point[2], point[3]) for point in points]
+    runs = [group for index, group in enumerate(groups) if index == 0 or group != groups[index - 1]]
+    assert len(runs) == len(set(runs))
+    assert [band for stage, band, kv, temp in runs if stage == 0] == [4, 3, 5, 2, 6, 1, 7, 0]
+    assert [band for stage, band, kv, temp in runs if stage == 1] == list(ch.SHAPE_BANDS)
+    assert len(ch.oscillator_points((-40, None, 125), 125.0)) == 46
+
+
+def test_measure_oscillator_missing_point_fails(monkeypatch, tmp_path):
+    calls = []
+    folders = []
+
+    def run_points(env, points, workers, folder, estimate, report):
+        calls.append(list(points))
+        folders.append(folder)
+        for point in points:
+            if point != (4, 0.75, 2, None):
+                report(point, {"frequency": 7e8})
+    monkeypatch.setattr(ch.oscillator, "run_points", run_points)
+    points = [(4, 0.9, 2, None), (4, 0.75, 2, None), (4, 1.05, 2, None)]
+    with pytest.raises(ch.CharacterisationError, match="1 oscillator points"):
+        ch.measure_oscillator({}, tmp_path, points, 1, lambda text: None)
+    assert calls == [points[:1], points[1:]]
+    assert folders == [tmp_path, tmp_path / "window"]
+    assert [ch.oscillator_stage(point) for point in [(4, 0.6, 2, None), (4, 0.9, 2, 125.0), (4, 0.75, 0, None)]] \
+        == [1, 2, 3]
+
+
 def test_estimator_uses_neighbours():
     import threading
     results = {(3, 0.9, 2, None): 700e6, (3, 1.05, 2, None): 760e6}
     estimate = ch.estimator(results, threading.Lock())
     assert estimate(3, 1.2, 2, None) == pytest.approx(820e6)
     assert estimate(4, 0.9, 2, None) == pytest.approx(700e6 * 1.09)
-    assert estimate(6, 0.6, 2, None) is None
+    assert estimate(6, 0.6, 2, None) == pytest.approx(700e6 * 1.09 ** 3 * (1 - 0.3 * ch.RELATIVE_GAIN))
+    results[(4, 0.9, 2, None)] = 760e6
+    results[(4, 0.6, 2, None)] = 570e6
+    assert estimate(6, 0.6, 2, None) == pytest.approx(760e6 * 1.09 ** 2 * 0.75)
+    assert estimate(6, 0.6, 2, 125.0) is None
+    results[(6, 0.6, 2, None)] = 800e6
+    assert estimate(6, 0.6, 2, 125.0) == 800e6
+    results[(4, 0.6, 2, 125.0)] = 570e6 * 0.9
+    assert estimate(6, 0.6, 2, 125.0) == pytest.approx(720e6)
 
 
 def test_corner_frequency_interpolates_the_range_ends_between_shape_bands():

@@ -150,3 +150,32 @@ def test_case_deck_without_its_model_line_fails():
     broken = "\n".join(line for line in template.splitlines() if not line.startswith(".lib"))
     with pytest.raises(measure.MeasurementError, match="lib"):
         divider.case_deck(broken, "h", "n", 16, 1.5e9)
+
+
+# Deck of every ratio at one frequency
+
+def test_frequency_deck_runs_each_ratio_from_its_own_pins():
+    template = (ROOT / "benches/divider.spice").read_text()
+    names = [f"n{divide}.dat" for divide in (12, 16)]
+    deck = divider.frequency_deck(template, "h", "n", 1.8, 0.5e9, (12, 16), names)
+    lines = deck.splitlines()
+    trans = [line for line in lines if line.startswith("tran ")]
+    assert len(trans) == 2
+    # each run is (settle + measure + guard) periods of N input cycles, 50 steps a cycle
+    for line, divide in zip(trans, (12, 16)):
+        step, stop = float(line.split()[1]), float(line.split()[2])
+        assert step == pytest.approx(40e-12, rel=1e-3)
+        assert stop == pytest.approx(3.25 * divide * 2e-9, rel=1e-3)
+    first, second = lines.index(trans[0]), lines.index(trans[1])
+    assert "alter vc_p2 dc=1.8" in lines[:first] and "alter vc_div_ext dc=0" in lines[:first]
+    assert "alter vc_p2 dc=0" in lines[first:second] and "alter vc_div_ext dc=1.8" in lines[first:second]
+    assert lines.count(".control") == 1 and lines[-1] == ".end"
+    assert not any(line.startswith(".meas") for line in lines)
+    assert "wrdata n16.dat v(clk_vco) v(fb_clk) i(vdd_div)" in lines
+
+
+def test_frequency_deck_without_a_control_section_fails():
+    template = (ROOT / "benches/divider.spice").read_text()
+    broken = template.replace(".control", "* no control")
+    with pytest.raises(measure.MeasurementError, match="control"):
+        divider.frequency_deck(broken, "h", "n", 1.8, 1.5e9, (12,), ["n12.dat"])

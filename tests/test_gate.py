@@ -149,3 +149,28 @@ def test_full_swings_give_no_runts():
     time, value = square([1e-9, 2e-9, 3e-9, 4e-9], 5e-9)
     highs, lows = gate.runts(time, value, 0.18, 1.62, 0.0, 5e-9)
     assert len(highs) == 0 and len(lows) == 0
+
+
+def test_phase_terms_put_every_edge_on_a_half_cycle():
+    print("edges of ph1 against the phase of a three-part plan")
+    plan = [(0.0, 800e6), (10e-9, 600e6), (15e-9, 1250e6)]
+    terms = gate.phase_terms(plan, 30e-9)
+    assert [term[2] for term in terms] == [800e6, 600e6, 1250e6]
+    assert terms[1][1] == pytest.approx(8.0) and terms[2][1] == pytest.approx(11.0)
+    for time, level in gate.phase_edges(plan, 30e-9, 2 / 3):
+        cycles = gate.phase_at(time, terms) - 2 / 3
+        # a rise on a whole cycle after the offset, a fall half a cycle later
+        assert cycles % 1.0 == pytest.approx(0.0 if level else 0.5, abs=1e-6) or \
+            (level and cycles % 1.0 == pytest.approx(1.0, abs=1e-6))
+
+
+def test_phase_source_holds_its_first_level_and_names_every_part():
+    print("behavioural source of ph0")
+    plan = [(0.0, 800e6), (10e-9, 600e6)]
+    text = gate.phase_source("bph0", "ph0_src", plan, 20e-9, 0.0, 1.8, 150e-12)
+    source = text.splitlines()[-1]
+    assert source.startswith("bph0 ph0_src 0 v={time<")
+    # ph0 starts high, as the PWL source did, and falls first
+    first_fall = gate.phase_edges(plan, 20e-9, 0.0)[0]
+    assert first_fall[1] == 0 and "? 1.8 :" in source
+    assert "800000000" in text and "600000000" in text and "(t<1e-08 ?" in text

@@ -60,6 +60,18 @@ def test_tuning_inverse():
         tuning.vctrl_for(0, 5e9)
 
 
+def test_tuning_refuses_a_kv_code_not_measured():
+    params = table_params()
+    params["kv_codes"] = 4
+    for code in (0, 1, 3):
+        for point in range(5):
+            del params[f"kv_ratio[{code}][{point}]"]
+    tuning = loopmodel.Tuning(params)
+    assert tuning.frequency(3, 0.9) == pytest.approx(540e6 * 1.09 ** 3)
+    with pytest.raises(loopmodel.LoopError, match="kv = 3"):
+        tuning.frequency(3, 0.9, kv=3)
+
+
 def test_tuning_bad_tables_fail():
     params = table_params()
     params["vco_vctrl[2]"] = 0.7
@@ -93,6 +105,40 @@ def test_trim_counts_and_code():
     assert result["icp"] == min(range(8), key=lambda code: abs((4 + code) * (high - low) - 614))
     assert not result["cal_fail"]
     assert loopmodel.trim(loopmodel.Tuning(params), params, 14, target=2 * 614)["icp"] == 7
+
+
+@pytest.mark.parametrize("counts, first, kept", [
+    ([400, 440, 480, 500, 530, 580, 630, 690], 4, 3),
+    ([400, 440, 480, 500, 530, 580, 630, 690], 1, 3),
+    ([400, 440, 480, 505, 525, 580, 630, 690], 6, 3),
+    ([400, 440, 480, 495, 525, 580, 630, 690], 6, 4),
+    ([400, 440, 480, 490, 512, 580, 630, 690], 4, 4),
+    ([520, 560, 600, 640, 680, 720, 760, 800], 4, 0),
+    ([300, 320, 340, 360, 380, 400, 420, 440], 2, 7),
+])
+def test_search_band_follows_the_controller(counts, first, kept):
+    asked = []
+
+    def count_at(band):
+        asked.append(band)
+        return counts[band]
+    band, seen = loopmodel.search_band(count_at, first)
+    assert band == kept
+    assert len(asked) == len(set(asked)) and set(seen) == set(asked)
+    assert kept in asked and (kept == 0 or kept - 1 in asked or counts[kept] < 512)
+
+
+def test_search_band_asks_only_the_bands_near_the_target():
+    asked = []
+    loopmodel.search_band(lambda band: asked.append(band) or [400, 440, 480, 500, 530, 580, 630, 690][band], 4)
+    assert sorted(asked) == [3, 4]
+
+
+def test_trim_code_nearest_span_and_lower_on_a_tie():
+    assert loopmodel.trim_code(444, 562) == 1
+    assert loopmodel.trim_code(400, 502) == 2
+    assert loopmodel.trim_code(0, 68) == 5
+    assert loopmodel.trim_code(0, 1) == 7
 
 
 def test_trim_flags_an_unreachable_target():
@@ -171,6 +217,13 @@ def test_parse_figures():
 def test_parse_figures_bad_log_fails(name):
     with pytest.raises(modelrun.ModelError):
         modelrun.parse_figures((CASES / name).read_text())
+
+
+@pytest.mark.parametrize("tops", [(modelrun.STEP,), (modelrun.HARNESS, "model_other")])
+def test_build_refuses_unknown_or_missing_harness(tops, tmp_path, monkeypatch):
+    monkeypatch.setattr(modelrun.shutil, "which", lambda name: "/usr/bin/" + name)
+    with pytest.raises(modelrun.ModelError, match="cannot build"):
+        modelrun.build(tmp_path, tops=tops)
 
 
 def test_read_step_trace():

@@ -90,3 +90,17 @@ def test_pulse_check_fails_on_a_missing_pulse():
     measured = firsts[2] + pump_cell.SETTLE_CYCLES
     with pytest.raises(measure.MeasurementError):
         pump_cell.check_pulses(pulse_record(len(phases), skip=measured), firsts, 0.9)
+
+
+def test_deck_runs_klu_at_tight_reltol_from_the_last_warmup_cycle():
+    phases, _ = pump_cell.schedule()
+    text = pump_cell.deck("header.spice", "cells.spice", 1.8, 0.9, 5, phases, "v09_icp5")
+    assert f"option reltol={pump_cell.RELTOL:g}" in text
+    assert "option klu" in text
+    tran = next(line for line in text.splitlines() if line.startswith("tran "))
+    _, _, stop, start, step = tran.split()
+    assert float(stop) == pytest.approx(len(phases) * PERIOD)
+    assert float(start) == pytest.approx((pump_cell.WARMUP_CYCLES - 1) * PERIOD)
+    assert float(step) == pytest.approx(pump_cell.MAX_STEP)
+    levels = [line.split()[-1] for line in text.splitlines() if line.startswith("v_icp")]
+    assert levels == ["1.8", "0", "1.8"]

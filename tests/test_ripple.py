@@ -173,3 +173,73 @@ def test_final_state_without_nodes_fails():
     data = {"time": time, "i(vdd)": np.ones_like(time)}
     with pytest.raises(measure.MeasurementError, match="no node"):
         ripple.final_state(data, ("xpump.",))
+
+
+# Time-step grid spans
+
+def test_merged_spans_join_overlaps_in_either_order():
+    expected = [[0.0, 3.5e-9], [5e-9, 7e-9]]
+    assert np.allclose(ripple.merged_spans([0.0, 1.5e-9, 5e-9], 2e-9), expected, rtol=0, atol=1e-15)
+    assert np.allclose(ripple.merged_spans([5e-9, 1.5e-9, 0.0], 2e-9), expected, rtol=0, atol=1e-15)
+
+
+def test_merged_spans_keep_apart_spans_apart():
+    spans = ripple.merged_spans([4e-9, 0.0], 2e-9)
+    assert np.allclose(spans, [[0.0, 2e-9], [4e-9, 6e-9]], rtol=0, atol=1e-15)
+
+
+def test_merged_spans_without_length_fail():
+    with pytest.raises(measure.MeasurementError, match="not positive"):
+        ripple.merged_spans([0.0], 0.0)
+
+
+# Drift of the cycle means
+
+def test_cycle_drift_of_a_ramp_under_a_periodic_wave_either_sign():
+    time = np.linspace(0, 8 / F_REF, 8001)
+    wave = 2e-3 * (np.sin(2 * math.pi * F_REF * time) + 0.3 * np.sin(4 * math.pi * F_REF * time))
+    for slope in (4e-6, -7e-6):
+        value = 0.9 + slope * F_REF * time + wave
+        assert ripple.cycle_drift(time, value, F_REF, 2 / F_REF, 5) == pytest.approx(slope, rel=1e-4)
+
+
+def test_fundamental_takes_off_the_drift_it_is_given():
+    time = np.linspace(0, 8 / F_REF, 8001)
+    sine = 1e-4 * np.sin(2 * math.pi * F_REF * time)
+    value = 0.9 + 2e-5 * F_REF * time + sine
+    phasor, drift = ripple.fundamental(time, value, F_REF, 1 / F_REF, 4, drift=2e-5)
+    assert drift == 2e-5
+    assert abs(phasor) == pytest.approx(1e-4, rel=1e-4)
+    wrong, _ = ripple.fundamental(time, value, F_REF, 1 / F_REF, 4, drift=0.0)
+    assert abs(wrong - phasor) > 5e-6
+
+
+def test_cycle_drift_of_one_cycle_fails():
+    time = np.linspace(0, 4 / F_REF, 401)
+    with pytest.raises(measure.MeasurementError, match="two whole cycles"):
+        ripple.cycle_drift(time, np.zeros_like(time), F_REF, 0.0, 1)
+
+
+# Zero drift from several runs
+
+def test_zero_drift_point_takes_the_bracketing_pair_in_any_order():
+    runs = {2.0e-9: (1e-4 + 0j, -4e-6), 2.1e-9: (3e-4 + 0j, 3e-6), 2.05e-9: (2e-4 + 0j, -2e-6)}
+    phase, phasor, extrapolated = ripple.zero_drift_point(runs)
+    assert phase == pytest.approx(2.07e-9)
+    assert phasor == pytest.approx(2.4e-4)
+    assert not extrapolated
+    reversed_runs = dict(reversed(list(runs.items())))
+    assert ripple.zero_drift_point(reversed_runs)[0] == pytest.approx(2.07e-9)
+
+
+def test_zero_drift_point_extrapolates_from_the_least_drift():
+    runs = {2.0e-9: (1e-4 + 0j, -9e-6), 2.1e-9: (2e-4 + 0j, -4e-6), 2.05e-9: (5e-4 + 0j, -30e-6)}
+    phase, phasor, extrapolated = ripple.zero_drift_point(runs)
+    assert phase == pytest.approx(2.18e-9)
+    assert phasor == pytest.approx(2.8e-4)
+    assert extrapolated
+
+
+def test_zero_drift_point_of_one_run_fails():
+    with pytest.raises(measure.MeasurementError, match="two runs"):
+        ripple.zero_drift_point({2e-9: (1e-4 + 0j, 1e-6)})

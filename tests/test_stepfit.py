@@ -172,3 +172,24 @@ def test_counts_without_output_fail():
         stepfit.centred_counts(reference, output[output < 150e-9])
     with pytest.raises(measure.MeasurementError):
         stepfit.centred_counts(reference[:1], output)
+
+
+def test_short_fit_recovers_gain_and_zero_in_either_order():
+    for gain, zero in ((0.12, 0.94), (0.09, 0.92)):
+        # The first change is off by 40 ps, as the oscillator's lag after the first pulse
+        errors = [1.25e-9]
+        for cycle in range(15):
+            change = -gain * zero * errors[-1] - gain * (1 - zero) * sum(errors)
+            errors.append(errors[-1] + change + (40e-12 if cycle == 0 else 0.0))
+        result = stepfit.fit(errors, stepfit.SHORT_CYCLES)
+        assert result["gain"] == pytest.approx(gain, rel=1e-6)
+        assert result["zero"] == pytest.approx(zero, rel=1e-6)
+        assert result["drift"] == 0 and result["offset"] == 0
+
+
+def test_short_fit_needs_its_least_cycles():
+    errors = stepfit.simulate(0.12, 0.94, stepfit.SHORT_CYCLES - 1, 1.25e-9)
+    with pytest.raises(measure.MeasurementError):
+        stepfit.fit(errors, stepfit.SHORT_CYCLES)
+    with pytest.raises(measure.MeasurementError):
+        stepfit.fit(stepfit.simulate(0.12, 0.94, 20, 1.25e-9))

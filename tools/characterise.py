@@ -3,7 +3,6 @@
 import math
 import re
 import threading
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -29,14 +28,30 @@ MIDDLE = 0.9
 RELATIVE_GAIN = 0.57
 BAND_STEP = 1.09
 
-# Pump run: reference cycles of each part
+# Pump run: reference cycles of each part. From its operating point the bias takes about 150
+# cycles to bring the pump current within 0.1%, because its servo starts at a rail and ib_cp
+# carries 11 pF of unit gates on 2.86 uA. The model's pump run starts instead from the servo
+# state of a short run of the bias alone. The bias alone settles within 0.2 mV in 80 cycles at
+# tt and 120 at ss_hot, and ib_cp then moves by 0.6 mV and comes back within 0.04 mV in 65
+# cycles at ss_hot (runs h_model/bias_pre, bias_pre_ss and ibcp_ss, extracted pump).
 SETTLE_CYCLES = 100
+STARTED_SETTLE_CYCLES = 70
+BIAS_CYCLES = 150
+BIAS_CHECK_CYCLES = 20
+BIAS_NODES = ("gate", "gate_filt", "hold", "cp_mirror")
+BIAS_DRIFT = 0.5e-3
+IB_CP_CHECK_CYCLES = 10
+IB_CP_DRIFT = 0.1e-3
+# Codes 0 to 5 read the same within 0.05% after 6 idle cycles as after 12, codes 6 and 7
+# within 0.3% (same runs)
 IDLE_CYCLES = 12
+STARTED_IDLE_CYCLES = 6
 PULSE_CYCLES = 4
 SWITCH_OFFSET = 5e-9
 WINDOW_SHIFT = 2e-9
 SLOPE_LEVELS = (0.6, 1.2)
 SLOPE_CODE = 3
+CHARGE_CAPACITANCE = 1e-12
 
 # Timing run: fb_clk lags, then leads, the delayed reference by about this much
 TIMING_CYCLES = 4
@@ -199,29 +214,94 @@ def core_blocks(detector=True, loads=True):
 
 # Pump currents
 
-def pump_cases():
-    """Every code at the middle of the range, and one code at both ends."""
-    return [(code, MIDDLE) for code in range(ICP_CODES)] + [(SLOPE_CODE, level) for level in SLOPE_LEVELS]
+def pump_cases(slopes=True, codes=None):
+    """Every code, or the codes given, at the middle of the range, and with slopes one code at
+    both ends."""
+    cases = [(code, MIDDLE) for code in (range(ICP_CODES) if codes is None else codes)]
+    if slopes:
+        cases += [(SLOPE_CODE, level) for level in SLOPE_LEVELS]
+    return cases
 
 
-def pump_schedule(cases=None):
+def pump_schedule(cases=None, settle=SETTLE_CYCLES, idle=IDLE_CYCLES):
     """Segments (kind, icp, vctrl, first cycle) of the pump run, and its length.
 
-    Each code is set and held idle for IDLE_CYCLES, long enough for ib_cp to recover from
-    the switching of the legs, then up is held on for PULSE_CYCLES, then dn.
+    Each code is set and held idle for idle cycles, long enough for ib_cp to recover from
+    the switching of the legs, then up is held on for PULSE_CYCLES, then dn. The first
+    segment starts after settle cycles.
     """
     segments = []
-    cycle = SETTLE_CYCLES
+    cycle = settle
     for code, level in cases or pump_cases():
-        for kind, length in (("idle", IDLE_CYCLES), ("up", PULSE_CYCLES), ("dn", PULSE_CYCLES)):
+        for kind, length in (("idle", idle), ("up", PULSE_CYCLES), ("dn", PULSE_CYCLES)):
             segments.append((kind, code, level, cycle))
             cycle += length
     return segments, cycle
 
 
-def pump_deck(env, folder, cases=None):
+def bias_loads():
+    """Diode loads on the bias outputs, sized like the inputs that they feed."""
+    return ["xld_ib_cp ib_cp ib_cp vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58",
+            "xld_ib_ugb ib_ugb ib_ugb vdda vdda sky130_fd_pr__pfet_01v8 w=28 l=2 nf=4 ad=8.12 as=8.12 "
+            "pd=58.32 ps=58.32",
+            "xld_vccs ib_vccs ib_vccs vdda vdda sky130_fd_pr__pfet_01v8_lvt w=50 l=2 nf=4 "
+            "ad=7.25 as=10.875 pd=51.16 ps=76.74"]
+
+
+def bias_deck(env, folder):
+    """The bias cell and nocg on the running reference, with loads in place of the pump."""
     vdd = env["vdd"]
-    segments, total = pump_schedule(cases)
+    lines = deck_head(env, "Bias start-up") + reference_clock(vdd)
+    lines += ["xnocg vdda 0 ref_clk ref_pfd rst rstb phi1 phi2 nocg", "cld_ref_pfd ref_pfd 0 5f",
+              "xbias vdda 0 pd phi1 phi2 ib_cp ib_ugb ib_vccs bias"]
+    lines += bias_loads() + static_controls(vdd, {"pd": 0})
+    probes = " ".join(f"v(xbias.{node})" for node in BIAS_NODES)
+    lines += [".control", "set num_threads=1", "option method=trap",
+              f"tran 20p {BIAS_CYCLES * PERIOD:.6e} 0 1n", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {Path(folder) / 'bias.dat'} {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bias_state(wave, cycles=BIAS_CYCLES, check=BIAS_CHECK_CYCLES, drift=BIAS_DRIFT):
+    """Servo node voltages at the end of the last cycle, the phase at which a run starts,
+    {node: V}. Each must have moved less than drift since check cycles earlier.
+    """
+    time = wave["time"]
+    if not (time[0] <= (cycles - check) * PERIOD and time[-1] >= cycles * PERIOD * (1 - 1e-9)):
+        raise CharacterisationError(f"the bias record ends at {time[-1]:.4e} s, before cycle {cycles}")
+    state = {}
+    for node in BIAS_NODES:
+        values = wave[f"v(xbias.{node})"]
+        last = float(np.interp(cycles * PERIOD, time, values))
+        earlier = float(np.interp((cycles - check) * PERIOD, time, values))
+        if not abs(last - earlier) < drift:
+            raise CharacterisationError(f"bias node {node} moved {(last - earlier) * 1e3:+.2f} mV over the "
+                                        f"last {check} cycles of {cycles}")
+        state[node] = float(last)
+    return state
+
+
+def settled_bias(env, folder):
+    """Servo state of the bias at the corner from a run of the bias alone, for pump_deck."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spicerun.run(bias_deck(env, folder), folder, "bias")
+    names = [f"v(xbias.{node})" for node in BIAS_NODES]
+    return bias_state(measure.read_wrdata(folder / "bias.dat", names))
+
+
+def pump_deck(env, folder, cases=None, start=None, idle=IDLE_CYCLES):
+    """Pump run over the cases, writing q_ctrl and v(ib_cp) to pump.dat; start, from
+    settled_bias, shortens the settling to STARTED_SETTLE_CYCLES.
+
+    The charge that the vctrl source takes is integrated by a current-controlled source into
+    CHARGE_CAPACITANCE. Post-processing integ() of the spiky source current put 0.11 uA more
+    into every up current and 0.11 uA less into every down current at tt (run
+    h_model/pump_cmp12, extracted pump); their mean is the same.
+    """
+    vdd = env["vdd"]
+    settle = STARTED_SETTLE_CYCLES if start else SETTLE_CYCLES
+    segments, total = pump_schedule(cases, settle, idle)
     lines = deck_head(env, "Pump currents") + reference_clock(vdd) + core_blocks(detector=False, loads=False)
     lines += static_controls(vdd, {"pd": 0})
 
@@ -241,11 +321,19 @@ def pump_deck(env, folder, cases=None):
     # vctrl and vint held at the level of each segment
     level_points = pwl(steps(MIDDLE, [(time, level) for time, _, level in idle], 1e-9))
     lines += [f"vctl vctrl 0 {level_points}", f"vint_src vint 0 {level_points}"]
+
+    # Charge of the vctrl source, held at zero until the record starts
+    record = (settle - 1 - IB_CP_CHECK_CYCLES) * PERIOD
+    lines += ["fcharge 0 qctl vctl 1", f"cq qctl 0 {CHARGE_CAPACITANCE:g}",
+              "sqhold qctl 0 qhold 0 charge_hold", f"vqhold qhold 0 pwl(0 1 {record:.6e} 1 {record + 1e-12:.6e} 0)",
+              ".model charge_hold sw(vt=0.5 vh=0.1 ron=1 roff=1e16)"]
+    if start:
+        lines.append(".ic " + " ".join(f"v(xbias.{node})={value:.6g}" for node, value in start.items()))
     stop = total * PERIOD + SWITCH_OFFSET
     lines += [".control", "set num_threads=1", "option method=trap",
-              f"tran 20p {stop:.6e} {(SETTLE_CYCLES - 1) * PERIOD:.6e} 1n",
-              "let q_ctrl = integ(i(vctl))", "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {Path(folder) / 'pump.dat'} q_ctrl", ".endc", ".end"]
+              f"tran 20p {stop:.6e} {record:.6e} 1n",
+              f"let q_ctrl = {CHARGE_CAPACITANCE:g} * v(qctl)", "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {Path(folder) / 'pump.dat'} q_ctrl v(ib_cp)", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -278,24 +366,42 @@ def pump_currents(time, charge, segments):
     return {key: tuple(pair) for key, pair in currents.items()}
 
 
-def measure_pump(env, folder):
-    """Steady current of each code with each switch held on, and its change at the ends of
-    the linear range for one code."""
+def settling_drift(time, level, settle=STARTED_SETTLE_CYCLES, check=IB_CP_CHECK_CYCLES):
+    """Change of a level's cycle average over the last check cycles of the settling."""
+    last = measure.average(time, level, (settle - 1) * PERIOD, settle * PERIOD)
+    earlier = measure.average(time, level, (settle - 1 - check) * PERIOD, (settle - check) * PERIOD)
+    return float(last - earlier)
+
+
+def measure_pump(env, folder, slopes=False, codes=None):
+    """Steady current of each code, or of the codes given, with each switch held on, and with
+    slopes its change at the ends of the linear range for one code."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    segments, _ = pump_schedule()
-    spicerun.run(pump_deck(env, folder), folder, "pump")
-    wave = measure.read_wrdata(folder / "pump.dat", ["q_ctrl"])
+    start = settled_bias(env, folder)
+    cases = pump_cases(slopes, codes)
+    segments, _ = pump_schedule(cases, STARTED_SETTLE_CYCLES, STARTED_IDLE_CYCLES)
+    spicerun.run(pump_deck(env, folder, cases, start, STARTED_IDLE_CYCLES), folder, "pump")
+    wave = measure.read_wrdata(folder / "pump.dat", ["q_ctrl", "v(ib_cp)"])
+
+    # ib_cp must have come to rest before the first code is measured
+    drift = settling_drift(wave["time"], wave["v(ib_cp)"])
+    if not abs(drift) < IB_CP_DRIFT:
+        raise CharacterisationError(f"ib_cp moved {drift * 1e3:+.3f} mV over the last {IB_CP_CHECK_CYCLES} "
+                                    f"cycles of the pump run's settling")
     currents = pump_currents(wave["time"], wave["q_ctrl"], segments)
     results = {}
-    for code in range(ICP_CODES):
-        results[f"i_up[{code}]"], results[f"i_dn[{code}]"] = currents[(code, MIDDLE)]
-    middle = currents[(SLOPE_CODE, MIDDLE)]
-    info = {}
-    for level in SLOPE_LEVELS:
-        for index, kind in enumerate(("up", "dn")):
-            info[f"i_{kind}_v{int(round(level * 1000)):04d}_pct"] = 100 * (currents[(SLOPE_CODE, level)][index]
-                                                                       / middle[index] - 1)
+    for code, level in cases:
+        if level == MIDDLE:
+            results[f"i_up[{code}]"], results[f"i_dn[{code}]"] = currents[(code, MIDDLE)]
+    info = {f"bias_{node}_mv": value * 1e3 for node, value in start.items()}
+    info["ib_cp_drift_uv"] = drift * 1e6
+    if slopes:
+        middle = currents[(SLOPE_CODE, MIDDLE)]
+        for level in SLOPE_LEVELS:
+            for index, kind in enumerate(("up", "dn")):
+                info[f"i_{kind}_v{int(round(level * 1000)):04d}_pct"] = 100 * (currents[(SLOPE_CODE, level)][index]
+                                                                           / middle[index] - 1)
     return results, info
 
 
@@ -303,9 +409,9 @@ def measure_pump(env, folder):
 
 def timing_deck(env, folder):
     vdd = env["vdd"]
-    lines = deck_head(env, "Reset and detector timing") + reference_clock(vdd) + core_blocks()
-    lines += static_controls(vdd, {"pd": 0, "en": 1, "pre_en": 0, "pre_sel0": 0, "pre_sel1": 0,
-                                   "cint_sel": 0, "kv0": 0, "kv1": 1, "icp0": 1, "icp1": 1, "icp2": 0})
+    # Sources hold vctrl and vint, so the filter, ladder and vccs loads are left out
+    lines = deck_head(env, "Reset and detector timing") + reference_clock(vdd) + core_blocks(loads=False)
+    lines += static_controls(vdd, {"pd": 0, "en": 1, "icp0": 1, "icp1": 1, "icp2": 0})
     # The buffer inverts, so the source falls where fb_clk is to rise
     points = [(0.0, vdd)]
     for cycle in range(1, 1 + 2 * TIMING_CYCLES):
@@ -315,7 +421,10 @@ def timing_deck(env, folder):
     lines += [f"vfbsrc fbsrc 0 {pwl(points)}", "xfbbuf vdda 0 fbsrc fb_clk clock_buffer", "cfb fb_clk 0 10f",
               f"vctl vctrl 0 {MIDDLE}", f"vint_src vint 0 {MIDDLE}"]
     stop = (2 + 2 * TIMING_CYCLES) * PERIOD
-    lines += [".control", "set num_threads=1", "option method=trap", f"tran 5p {stop:.6e} 0 20p",
+    # A step limit of 20 ps on every step cost twice the time of trtol=1 with 500 ps, which
+    # keeps the steps short only around the edges; both read the delays within 2.4 ps of a
+    # 10 ps limit (runs h_model/timing_exp and timing_exp2, extracted pump, tt).
+    lines += [".control", "set num_threads=1", "option method=trap trtol=1", f"tran 20p {stop:.6e} 0 500p",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {Path(folder) / 'timing.dat'} v(ref_clk) v(ref_pfd) v(rst) v(fb_clk) v(up) v(dn)",
               ".endc", ".end"]
@@ -383,8 +492,9 @@ def measure_timing(env, folder):
 
 # Capacitance on vctrl and vint
 
-def capacitance_deck(env):
-    """Small-signal currents of sources on vctrl and vint, rst low and every switch open."""
+def capacitance_deck(env, levels=AC_LEVELS):
+    """Small-signal currents of sources on vctrl and vint at each vctrl level, which must
+    include MIDDLE, with rst low and every switch open."""
     vdd = env["vdd"]
     lines = deck_head(env, "Capacitance of the control node") + reference_clock(vdd, running=False)
     lines += core_blocks()
@@ -395,7 +505,7 @@ def capacitance_deck(env):
     omega = 2 * math.pi * AC_FREQUENCY
     control = [".control", "set num_threads=1", "op", "let leak_ctrl = i(vctl)", "let leak_int = i(vint_src)",
                "print leak_ctrl leak_int"]
-    for level in AC_LEVELS:
+    for level in levels:
         tag = int(round(level * 1000))
         control += [f"alter vctl dc={level}", f"alter vint_src dc={level}", "alter vctl ac=1",
                     "alter vint_src ac=0", f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
@@ -411,7 +521,7 @@ def capacitance_deck(env):
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
-def capacitances(values, run="capacitance"):
+def capacitances(values, run="capacitance", levels=AC_LEVELS):
     """C_prop, C_par and C_int from the small-signal source currents."""
     middle = int(round(MIDDLE * 1000))
     total, c_prop = need(values, [f"ctrl_total_{middle}", f"prop_{middle}"], run)
@@ -423,18 +533,21 @@ def capacitances(values, run="capacitance"):
             raise CharacterisationError(f"{name} = {value!r} from the small-signal run is not positive")
     result["leak_vctrl"], result["leak_vint"] = need(values, ["leak_ctrl", "leak_int"], run)
     info = {}
-    for level in AC_LEVELS:
+    for level in levels:
         tag = int(round(level * 1000))
         total, prop = need(values, [f"ctrl_total_{tag}", f"prop_{tag}"], run)
         info[f"c_par_v{tag:04d}_ff"] = (total - prop) * 1e15
     return result, info
 
 
-def measure_capacitance(env, folder):
+def measure_capacitance(env, folder, levels=AC_LEVELS):
+    """C_prop, C_par, C_int and C_int_seg, and C_par at each level for information."""
+    if MIDDLE not in levels:
+        raise CharacterisationError(f"the capacitance levels {levels} leave out {MIDDLE} V")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    text = spicerun.run(capacitance_deck(env), folder, "capacitance")
-    return capacitances(printed(text))
+    text = spicerun.run(capacitance_deck(env, levels), folder, "capacitance")
+    return capacitances(printed(text), levels=levels)
 
 
 # Ladder taps
@@ -481,22 +594,39 @@ def measure_vset(env, folder):
 
 # Oscillator tables
 
-def oscillator_points(temps, corner_temp):
-    """Points to run, temperatures None for the corner's own.
+def oscillator_points(temps, corner_temp, kv_points=True):
+    """Points to run, temperatures None for the corner's own, in the order of their stages.
 
-    At the corner: every band over the calibration window, and SHAPE_BANDS at the ends of
-    the linear range. At each other temperature: SHAPE_BANDS at 0.90 V, and the end bands at
-    the ends of the range. kv codes at one band.
+    At the corner: every band over the calibration window, band by band from KV_BAND outward,
+    then SHAPE_BANDS at the ends of the linear range. At each other temperature: SHAPE_BANDS
+    at 0.90 V, and the end bands at the ends of the range. With kv_points, the other kv codes
+    at one band. Each stage can then size its runs from the points of the stages before it.
     """
-    order = (MIDDLE,) + tuple(vctrl for vctrl in WINDOW_POINTS if vctrl != MIDDLE)
-    points = [(band, vctrl, KV_DEFAULT, None) for vctrl in order for band in range(BANDS)]
+    order = sorted(range(BANDS), key=lambda band: (abs(band - KV_BAND), band))
+    levels = (MIDDLE,) + tuple(vctrl for vctrl in WINDOW_POINTS if vctrl != MIDDLE)
+    points = [(band, vctrl, KV_DEFAULT, None) for band in order for vctrl in levels]
     points += [(band, vctrl, KV_DEFAULT, None) for band in SHAPE_BANDS for vctrl in RANGE_ENDS]
     for temp in other_temps(temps, corner_temp):
-        points += [(band, MIDDLE, KV_DEFAULT, temp) for band in SHAPE_BANDS]
-        points += [(band, vctrl, KV_DEFAULT, temp) for band in END_BANDS for vctrl in END_POINTS
-                   if vctrl != MIDDLE]
-    points += [(KV_BAND, vctrl, kv, None) for kv in range(4) if kv != KV_DEFAULT for vctrl in KV_POINTS]
+        for band in SHAPE_BANDS:
+            levels = END_POINTS if band in END_BANDS else (MIDDLE,)
+            points += [(band, vctrl, KV_DEFAULT, temp) for vctrl in levels]
+    if kv_points:
+        points += [(KV_BAND, vctrl, kv, None) for kv in range(4) if kv != KV_DEFAULT for vctrl in KV_POINTS]
     return points
+
+
+STAGE_FOLDERS = ("window", "ends", "temperatures", "kv")
+
+
+def oscillator_stage(point):
+    """0 for the corner's calibration window, 1 for its range ends, 2 for the other
+    temperatures and 3 for the other kv codes."""
+    band, vctrl, kv, temp = point
+    if kv != KV_DEFAULT:
+        return 3
+    if temp is not None:
+        return 2
+    return 0 if vctrl in WINDOW_POINTS else 1
 
 
 def other_temps(temps, corner_temp):
@@ -524,18 +654,44 @@ def estimator(results, lock):
             match = known.get((other, vctrl, kv, temp))
             if match:
                 return match * BAND_STEP ** (band - other)
+        corner = known.get((band, vctrl, kv, None))
+        if corner and temp is not None:
+            # The corner's value, drifted as the nearest band already run at temp
+            drifts = [(abs(point[0] - band), value / known[(point[0], vctrl, kv, None)])
+                      for point, value in known.items()
+                      if point[1:] == (vctrl, kv, temp) and (point[0], vctrl, kv, None) in known]
+            return corner * min(drifts)[1] if drifts else corner
         for point, value in known.items():
             if point[:3] == (band, vctrl, kv):
                 return value
         match = known.get((band, vctrl, KV_DEFAULT, temp))
-        return match
+        if match:
+            return match
+
+        # The band's middle from the nearest band there, shaped like the nearest band known at
+        # both levels
+        middles = [(abs(point[0] - band), point[0], value) for point, value in known.items()
+                   if point[1:] == (MIDDLE, kv, temp)]
+        if not middles:
+            return None
+        _, other, value = min(middles)
+        middle = value * BAND_STEP ** (band - other)
+        shapes = [(abs(point[0] - band), value / known[(point[0], MIDDLE, kv, temp)])
+                  for point, value in known.items()
+                  if point[1:] == (vctrl, kv, temp) and (point[0], MIDDLE, kv, temp) in known]
+        if shapes:
+            return middle * min(shapes)[1]
+        return middle * (1 + RELATIVE_GAIN * (vctrl - MIDDLE))
 
     return estimate
 
 
-def submit_oscillator(pool, env, folder, points, progress):
-    """Queue one oscillator job a point on the pool; returns the futures and the results,
-    which fill in as the points end."""
+def measure_oscillator(env, folder, points, workers, progress):
+    """Frequency of each point, {point: Hz}. The first point runs alone, sized for any band,
+    and sizes the others; then each stage runs, where the points of one band, kv and
+    temperature share an ngspice process. The range ends come after the window, so that they
+    are sized from their own band: a neighbour's shape missed band 7 at 0.6 V by 20% at
+    ff_cold (run h_model/ff1, extracted)."""
     results = {}
     lock = threading.Lock()
 
@@ -546,8 +702,14 @@ def submit_oscillator(pool, env, folder, points, progress):
                  f"temp {'corner' if point[3] is None else f'{point[3]:g}'}: {result['frequency'] / 1e6:.1f} MHz")
 
     estimate = estimator(results, lock)
-    futures = [pool.submit(oscillator.run_points, env, [point], 1, folder, estimate, report) for point in points]
-    return futures, results
+    oscillator.run_points(env, points[:1], 1, folder, estimate, report)
+    for stage in sorted({oscillator_stage(point) for point in points[1:]}):
+        batch = [point for point in points[1:] if oscillator_stage(point) == stage]
+        oscillator.run_points(env, batch, workers, Path(folder) / STAGE_FOLDERS[stage], estimate, report)
+    missing = [point for point in points if point not in results]
+    if missing:
+        raise CharacterisationError(f"{len(missing)} oscillator points gave no frequency, first {missing[0]}")
+    return results
 
 
 def temperature_ratio(frequencies, temp, band, vctrl):
@@ -591,8 +753,9 @@ def corner_frequency(frequencies, band, vctrl):
     return middle * float(np.interp(math.log(middle), middles, ratios))
 
 
-def oscillator_tables(frequencies, temps, corner_temp):
-    """vco_* parameters from the measured frequencies."""
+def oscillator_tables(frequencies, temps, corner_temp, kv_points=True):
+    """vco_* and kv_* parameters from the measured frequencies. Without kv_points, only the
+    default kv code's ratio is written, and kv_codes tells the model so."""
     others = other_temps(temps, corner_temp)
     table_temps = sorted(others + [corner_temp])
     params = {"vco_scale": 1.0, "vco_temps": len(table_temps), "vco_points": len(VCTRL_POINTS)}
@@ -612,7 +775,9 @@ def oscillator_tables(frequencies, temps, corner_temp):
                 if temp != corner_temp:
                     value *= temperature_ratio(frequencies, temp, band, vctrl)
                 params[f"vco_freq[{index}][{band}][{point}]"] = value
-    for kv in range(4):
+    codes = range(4) if kv_points else (KV_DEFAULT,)
+    params["kv_codes"] = sum(1 << kv for kv in codes)
+    for kv in codes:
         if kv == KV_DEFAULT:
             ratios = [1.0, 1.0]
         else:
@@ -628,12 +793,15 @@ def oscillator_tables(frequencies, temps, corner_temp):
 
 # Whole characterisation
 
-def characterise(env, folder, workers, temps=(None,), progress=None, details=None):
+def characterise(env, folder, workers, temps=(None,), progress=None, details=None, kv_points=True):
     """Measure every model parameter at the corner of env; returns the parameters by name.
 
     temps lists the temperatures of the oscillator table, None standing for the corner's own.
-    The block runs and the oscillator points share the workers, one run folder each. Figures
-    that the model does not use go into details when a dict is given.
+    Without kv_points the gain ratios of the kv codes other than the default are left out, and
+    the model stops if one of them is selected.
+    The block runs go one at a time, then the oscillator points on workers ngspice processes,
+    one run folder each. Figures that the model does not use go into details when a dict is
+    given.
     """
     progress = progress or (lambda text: print(f"# {text}", flush=True))
     folder = Path(folder)
@@ -642,29 +810,23 @@ def characterise(env, folder, workers, temps=(None,), progress=None, details=Non
     corner_temp = corner_temperature(env["header"])
     block_runs = {"pump": measure_pump, "timing": measure_timing, "capacitance": measure_capacitance,
                   "vset": measure_vset}
+    points = oscillator_points(temps, corner_temp, kv_points)
+    progress(f"characterisation at {env['corner']}, {corner_temp:g} C: {len(block_runs)} block runs "
+             f"and {len(points)} oscillator points on {workers} workers")
+
+    # Blocks, one run at a time
     found = {}
     information = {}
-
-    def block(name):
-        result = block_runs[name](env, folder / name)
+    for name, run in block_runs.items():
+        result = run(env, folder / name)
         if isinstance(result, tuple):
             result, info = result
             information.update(info)
         progress(f"{name}: " + ", ".join(f"{key} = {value:.4g}" for key, value in result.items()))
-        return result
+        found.update(result)
 
-    points = oscillator_points(temps, corner_temp)
-    progress(f"characterisation at {env['corner']}, {corner_temp:g} C: {len(block_runs)} block runs "
-             f"and {len(points)} oscillator points on {workers} workers")
-
-    # The pump run is the longest, so it starts first
-    with ThreadPoolExecutor(max(1, workers)) as pool:
-        blocks = {name: pool.submit(block, name) for name in block_runs}
-        futures, frequencies = submit_oscillator(pool, env, folder / "oscillator", points, progress)
-        for name, future in blocks.items():
-            found.update(future.result())
-        for future in futures:
-            future.result()
+    # Oscillator points
+    frequencies = measure_oscillator(env, folder / "oscillator", points, workers, progress)
 
     params = {"vdda": float(env["vdd"]), "temp_corner": corner_temp}
     params.update({key: found[key] for key in ("t_rst_rise", "t_rst_fall", "t_ref_pfd", "t_pfd_reset")})
@@ -675,7 +837,7 @@ def characterise(env, folder, workers, temps=(None,), progress=None, details=Non
                                                "c_int_seg")})
     params.update({"vctrl_min": 0.0, "vctrl_max": float(env["vdd"]), "vctrl_start": 0.0, "vint_start": 0.0})
     params.update({key: found[key] for key in ("tap_low", "tap_mid", "tap_high", "r_vset")})
-    params.update(oscillator_tables(frequencies, temps, corner_temp))
+    params.update(oscillator_tables(frequencies, temps, corner_temp, kv_points))
     params.update({"vco_edges": 1, "div_low_cycles": 3})
     if details is not None:
         details.update(information)

@@ -30,8 +30,9 @@ class Tuning:
             self.vctrl = np.array([params[f"vco_vctrl[{index}]"] for index in range(points)])
             self.table = np.array([[[params[f"vco_freq[{temp}][{band}][{point}]"] for point in range(points)]
                                     for band in range(BANDS)] for temp in range(len(self.temps))])
-            self.kv_ratio = np.array([[params[f"kv_ratio[{code}][{point}]"] for point in range(points)]
-                                      for code in range(4)])
+            measured = int(params.get("kv_codes", 15))
+            self.kv_ratio = np.array([[params[f"kv_ratio[{code}][{point}]"] if (measured >> code) & 1 else math.nan
+                                       for point in range(points)] for code in range(4)])
             self.scale = params["vco_scale"]
             self.limits = (params["vctrl_min"], params["vctrl_max"])
             self.temp_corner = params["temp_corner"]
@@ -58,6 +59,8 @@ class Tuning:
             weight = (temp - self.temps[low]) / (self.temps[low + 1] - self.temps[low])
             weight = min(max(weight, 0.0), 1.0)
             row = self.table[low, band] + weight * (self.table[low + 1, band] - self.table[low, band])
+        if np.any(np.isnan(self.kv_ratio[kv])):
+            raise LoopError(f"the gain ratio of kv = {kv} was not measured")
         values = row * self.kv_ratio[kv] * self.scale
         steps = np.diff(self.vctrl)
         delta = np.diff(values) / steps
@@ -125,6 +128,38 @@ def count(frequency, divide):
     return int(round(frequency * COUNT_CYCLES * PERIOD / divide))
 
 
+def trim_code(count_low, count_high, target=TRIM_TARGET):
+    """icp for which (4 + icp) times the count span is nearest the target, the lower on a tie."""
+    return min(range(ICP_CODES), key=lambda code: (abs((4 + code) * (count_high - count_low) - target), code))
+
+
+def search_band(count_at, first=BANDS // 2):
+    """Band that the controller's search keeps, asking count_at(band) for the counts at the
+    middle tap only of the bands that decide it. Returns the band and {band: count}.
+
+    The search tries bands from 0 upward, stops at the first that reaches COUNT_CYCLES or at
+    the top band, and steps back one band when that one lies nearer the target.
+    """
+    counts = {}
+
+    def reached(band):
+        if band not in counts:
+            counts[band] = count_at(band)
+        return counts[band] >= COUNT_CYCLES
+
+    band = min(max(first, 0), BANDS - 1)
+    if reached(band):
+        while band > 0 and reached(band - 1):
+            band -= 1
+    else:
+        while band < BANDS - 1 and not reached(band + 1):
+            band += 1
+        band = min(band + 1, BANDS - 1)
+    if band > 0 and reached(band) and counts[band - 1] + counts[band] > 2 * COUNT_CYCLES:
+        band -= 1
+    return band, counts
+
+
 def trim(tuning, params, divide, temp=None, target=TRIM_TARGET, kv=KV_DEFAULT):
     """Band, counts at the low and high taps, cal_fail and icp that the calibration reaches."""
     vdda = params["vdda"]
@@ -133,7 +168,7 @@ def trim(tuning, params, divide, temp=None, target=TRIM_TARGET, kv=KV_DEFAULT):
     band = min(range(BANDS), key=lambda index: (abs(counts[index] - COUNT_CYCLES), index))
     low = count(tuning.frequency(band, taps["low"], kv, temp), divide)
     high = count(tuning.frequency(band, taps["high"], kv, temp), divide)
-    icp = min(range(ICP_CODES), key=lambda code: (abs((4 + code) * (high - low) - target), code))
+    icp = trim_code(low, high, target)
     return {"band": band, "count_low": low, "count_high": high,
             "cal_fail": not low <= COUNT_CYCLES <= high, "icp": icp}
 

@@ -2,7 +2,6 @@
 
 import shutil
 import subprocess
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import measure
@@ -56,20 +55,21 @@ def compile_top(folder, top, root):
     return folder / top
 
 
-def build(folder, root=ROOT):
-    """Compile the harnesses with Verilator into folder and return the controller harness's
-    path; the step harness, the core alone, sits beside it.
+def build(folder, root=ROOT, tops=(HARNESS, STEP)):
+    """Compile the harnesses with Verilator into folder, one after the other, and return the
+    controller harness's path; the step harness, the core alone, sits beside it.
 
-    They are two executables because an idle second core slows the ramps by a third.
+    They are two executables because an idle second core slows the ramps by a third. A bench
+    that runs no step response can leave STEP out of tops.
     """
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not on PATH")
+    if HARNESS not in tops or any(top not in HARNESS_FILES for top in tops):
+        raise ModelError(f"cannot build {', '.join(tops)}: the tops are {HARNESS} and {STEP}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    with ThreadPoolExecutor(2) as pool:
-        futures = [pool.submit(compile_top, folder, top, root) for top in (HARNESS, STEP)]
-        paths = [future.result() for future in futures]
-    return paths[0]
+    paths = {top: compile_top(folder, top, root) for top in tops}
+    return paths[HARNESS]
 
 
 def parse_figures(text):

@@ -17,6 +17,11 @@ TIGHT_MARGINS = (1.05, 0.92)
 SUPPLIES = ("vccs", "ring", "obuf", "bias", "load")
 CELLS = {"bias", "vccs", "ring", "obuf", "dmc23"}
 KV_DEFAULT = 2
+# The frequency is read on ph0, whose slow edges cross vdd/2 a few ps from where the time steps
+# put them. clk_out's 60 ps edges fall between two steps, which scatters its periods by 0.26 %
+# at 400 MHz against 0.01 % for ph0 (run h_osc/exp b0ph, schematic).
+PHASE_COLUMN = "v(ph0)"
+COLUMNS = ["v(clk_out)", PHASE_COLUMN, "i(vib)"] + [f"i(vdd_{block})" for block in SUPPLIES]
 
 
 def defined_cells(path):
@@ -50,8 +55,8 @@ def controls(vdd, band, kv):
     return lines
 
 
-def deck(env, header, band, vctrl, kv, step, stop, data):
-    """Transient deck of one point, writing clk_out and the supply currents to data."""
+def netlist_lines(env, header, band, vctrl, kv):
+    """Every line of an oscillator deck up to its control section."""
     vdd = env["vdd"]
     lines = ["* Oscillator run", f".include {header}", f".include {env['netlist']}",
              spicerun.kit_cell("sky130_fd_sc_hd__clkbuf_16")]
@@ -82,11 +87,33 @@ def deck(env, header, band, vctrl, kv, step, stop, data):
 
     # Start the ring away from its balanced point
     lines.append(f".ic v(ph0)=0 v(ph1)={vdd} v(ph2)=0")
-    lines += [".control", "set num_threads=1", "option method=trap",
-              f"tran {step:.4e} {stop:.4e} 0 {step:.4e}",
-              "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {data} v(clk_out) i(vib) " + " ".join(f"i(vdd_{block})" for block in SUPPLIES),
-              ".endc", ".end"]
+    return lines
+
+
+def control_lines(runs):
+    """A control section with one transient a run, each (vctrl, step, stop, data).
+
+    Runs after the first set the control voltage with alter, so one ngspice process measures
+    every level of a band.
+    """
+    lines = [".control", "set num_threads=1", "option method=trap", "set wr_singlescale",
+             "set wr_vecnames"]
+    for index, (vctrl, step, stop, data) in enumerate(runs):
+        if index:
+            lines += ["destroy all", f"alter vctl dc={vctrl}"]
+        lines += [f"tran {step:.4e} {stop:.4e} 0 {step:.4e}", f"wrdata {data} " + " ".join(COLUMNS)]
+    return lines + [".endc", ".end"]
+
+
+def deck(env, header, band, vctrl, kv, step, stop, data):
+    """Transient deck of one point, writing clk_out, ph0 and the supply currents to data."""
+    lines = netlist_lines(env, header, band, vctrl, kv) + control_lines([(vctrl, step, stop, data)])
+    return "\n".join(lines) + "\n"
+
+
+def series_deck(env, header, band, kv, runs):
+    """Transient deck of several control voltages of one band, one run each."""
+    lines = netlist_lines(env, header, band, runs[0][0], kv) + control_lines(runs)
     return "\n".join(lines) + "\n"
 
 
@@ -108,6 +135,43 @@ def point_name(band, vctrl, kv=KV_DEFAULT, temp=None):
     return name if temp is None else f"{name}_t{temp:g}"
 
 
+def sizing(expected, margins):
+    """Time step and stop time of a run for a frequency expected within margins."""
+    fast, slow = margins
+    step = 1 / (STEPS_PER_CYCLE * fast * expected)
+    stop = SKIP + (CYCLES + 1.5) / (slow * expected)
+    return step, stop
+
+
+def analyse(data, vdd, step):
+    """Figures of one run, or the frequency seen when the run is too short or too coarse.
+
+    Returns (result, seen): result is None when the run needs repeating.
+    """
+    wave = measure.read_wrdata(data, COLUMNS)
+    time = wave["time"]
+    late = time > SKIP
+    half = vdd / 2
+
+    # Frequency on the ring phase, whose slow edges cross the level cleanly
+    rises = measure.crossings(time[late], wave[PHASE_COLUMN][late], half, "rise")
+    if len(rises) < 2:
+        return None, None
+    seen = measure.frequency(rises)
+    if len(rises) < CYCLES + 1 or 1 / (seen * step) < LEAST_STEPS:
+        return None, seen
+
+    # Duty cycle and supply currents over the same whole cycles
+    inside = late & (time >= rises[0]) & (time <= rises[-1])
+    output = wave["v(clk_out)"][inside]
+    clock_rises = measure.crossings(time[inside], output, half, "rise")
+    clock_falls = measure.crossings(time[inside], output, half, "fall")
+    currents = {key: -measure.average(time, wave[key], rises[0], rises[-1]) for key in COLUMNS[2:]}
+    currents["i(vib)"] = -currents["i(vib)"]
+    return {"frequency": seen, "duty": measure.duty_cycle(clock_rises, clock_falls),
+            "currents": currents, "steps": 1 / (seen * step)}, seen
+
+
 def run_point(env, folder, band, vctrl, kv=KV_DEFAULT, temp=None, expected=None):
     """Frequency, duty cycle and supply currents of one band at one control voltage.
 
@@ -120,53 +184,79 @@ def run_point(env, folder, band, vctrl, kv=KV_DEFAULT, temp=None, expected=None)
     header = header_at(env, temp, folder)
     name = point_name(band, vctrl, kv, temp)
     data = folder / f"{name}.dat"
-    names = ["v(clk_out)", "i(vib)"] + [f"i(vdd_{block})" for block in SUPPLIES]
-    half = env["vdd"] / 2
     margins = WIDE_MARGINS if expected is None else TIGHT_MARGINS
     expected = expected or FIRST_GUESS
     for attempt in range(3):
-        fast, slow = margins
-        step = 1 / (STEPS_PER_CYCLE * fast * expected)
-        stop = SKIP + (CYCLES + 1.5) / (slow * expected)
+        step, stop = sizing(expected, margins)
         spicerun.run(deck(env, header, band, vctrl, kv, step, stop, data), folder, name)
-        wave = measure.read_wrdata(data, names)
-        time = wave["time"]
-        late = time > SKIP
-        rises = measure.crossings(time[late], wave["v(clk_out)"][late], half, "rise")
-        falls = measure.crossings(time[late], wave["v(clk_out)"][late], half, "fall")
-        seen = measure.frequency(rises) if len(rises) >= 2 else expected * slow / 2
-        if len(rises) >= CYCLES + 1 and 1 / (seen * step) >= LEAST_STEPS:
-            break
-        expected = seen
+        result, seen = analyse(data, env["vdd"], step)
+        if result:
+            return result
+        expected = seen or expected * margins[1] / 2
         margins = TIGHT_MARGINS
-    else:
-        raise measure.MeasurementError(f"{name}: {len(rises) - 1} cycles at {1 / (seen * step):.0f} "
-                                       f"steps a cycle after three runs")
-    frequency = measure.frequency(rises)
-    currents = {key: -measure.average(time, wave[key], rises[0], rises[-1]) for key in names[1:]}
-    currents["i(vib)"] = -currents["i(vib)"]
-    return {"frequency": frequency, "duty": measure.duty_cycle(rises, falls), "currents": currents,
-            "steps": 1 / (frequency * step)}
+    raise measure.MeasurementError(f"{name}: too few cycles or steps a cycle after three runs "
+                                   f"(last seen {expected / 1e6:.1f} MHz)")
+
+
+def run_series(env, folder, band, kv, temp, levels):
+    """Several control voltages of one band in one ngspice process.
+
+    levels holds (vctrl, expected) pairs, expected in Hz or None. A level whose run turns out
+    too short or too coarse is repeated on its own by run_point. Returns {vctrl: result}.
+    """
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    header = header_at(env, temp, folder)
+    runs = []
+    for vctrl, expected in levels:
+        step, stop = sizing(expected or FIRST_GUESS, TIGHT_MARGINS if expected else WIDE_MARGINS)
+        runs.append((vctrl, step, stop, folder / f"{point_name(band, vctrl, kv, temp)}.dat"))
+    name = f"band{band}_kv{kv}" + ("" if temp is None else f"_t{temp:g}") + "_series"
+    spicerun.run(series_deck(env, header, band, kv, runs), folder, name)
+
+    # Check each level, and repeat a short or coarse one from the frequency it showed
+    results = {}
+    for vctrl, step, stop, data in runs:
+        result, seen = analyse(data, env["vdd"], step)
+        if result is None:
+            result = run_point(env, folder / point_name(band, vctrl, kv, temp), band, vctrl, kv, temp, seen)
+        results[vctrl] = result
+    return results
 
 
 def run_points(env, points, workers, folder=None, estimate=None, report=None):
-    """Run many points in parallel workers, each point in its own run folder.
+    """Run many points, the levels of one band, kv and temperature in one series.
 
     points holds (band, vctrl, kv, temp) tuples. estimate(band, vctrl, kv, temp), when given,
-    sizes the first run. report(point, result) is called as each point ends.
+    sizes the first run. report(point, result) is called as each point ends. A lone point
+    runs in its own folder as before; a series runs in a folder of its own.
     Returns {point: result}.
     """
     check_netlist(env["netlist"])
     base = Path(folder or env["dir"])
+    groups = {}
+    for point in points:
+        groups.setdefault((point[0], point[2], point[3]), []).append(point)
 
-    def job(point):
-        band, vctrl, kv, temp = point
-        guess = estimate(*point) if estimate else None
-        result = run_point(env, base / point_name(band, vctrl, kv, temp), band, vctrl, kv, temp, guess)
+    def job(group):
+        band, kv, temp = group[0][0], group[0][2], group[0][3]
+        levels = [(point[1], estimate(*point) if estimate else None) for point in group]
+        if len(group) == 1:
+            vctrl, guess = levels[0]
+            found = {vctrl: run_point(env, base / point_name(band, vctrl, kv, temp), band, vctrl, kv,
+                                      temp, guess)}
+        else:
+            series = f"band{band}_kv{kv}" + ("" if temp is None else f"_t{temp:g}")
+            found = run_series(env, base / series, band, kv, temp, levels)
+        results = {point: found[point[1]] for point in group}
         if report:
-            report(point, result)
-        return result
+            for point in group:
+                report(point, results[point])
+        return results
 
     with ThreadPoolExecutor(max(1, workers)) as pool:
-        futures = {point: pool.submit(job, point) for point in points}
-        return {point: future.result() for point, future in futures.items()}
+        futures = [pool.submit(job, group) for group in groups.values()]
+        merged = {}
+        for future in futures:
+            merged.update(future.result())
+    return {point: merged[point] for point in points}

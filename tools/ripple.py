@@ -12,27 +12,40 @@ TRIM_CODES = 8
 TRIM_OFFSET = 4
 
 
-def fundamental(time, value, frequency, start, cycles, points_per_cycle=4000):
-    """Phasor of the component of value at frequency over whole cycles from start, and the drift a cycle.
-
-    The waveform is resampled on a uniform grid. A straight line through the means of the
-    cycles is taken off first, so a slow drift does not leak into the fundamental, while a
-    periodic waveform, whose cycle means are equal, keeps every harmonic.
-    """
+def window_samples(time, value, frequency, start, cycles, points_per_cycle):
+    """value resampled at the middles of points_per_cycle equal steps of each whole cycle from start."""
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
     if cycles < 2:
-        raise measure.MeasurementError("the fundamental needs at least two whole cycles")
+        raise measure.MeasurementError("a drift or fundamental needs at least two whole cycles")
     stop = start + cycles / frequency
     if not time[0] <= start < stop <= time[-1]:
         raise measure.MeasurementError(f"window {start:.4e} to {stop:.4e} s is outside the record "
                                        f"{time[0]:.4e} to {time[-1]:.4e} s")
     grid = start + (np.arange(cycles * points_per_cycle) + 0.5) / (points_per_cycle * frequency)
-    sampled = np.interp(grid, time, value)
+    return grid, np.interp(grid, time, value)
+
+
+def cycle_drift(time, value, frequency, start, cycles, points_per_cycle=4000):
+    """Change a cycle of the cycle means of value, by a straight line through them."""
+    _, sampled = window_samples(time, value, frequency, start, cycles, points_per_cycle)
+    means = sampled.reshape(cycles, points_per_cycle).mean(axis=1)
+    return float(np.polyfit(np.arange(cycles), means, 1)[0])
+
+
+def fundamental(time, value, frequency, start, cycles, points_per_cycle=4000, drift=None):
+    """Phasor of the component of value at frequency over whole cycles from start, and the drift a cycle.
+
+    The waveform is resampled on a uniform grid. A straight line through the means of the
+    cycles is taken off first, so a slow drift does not leak into the fundamental, while a
+    periodic waveform, whose cycle means are equal, keeps every harmonic. A drift given from
+    a quieter node of the same run is taken off in its place.
+    """
+    grid, sampled = window_samples(time, value, frequency, start, cycles, points_per_cycle)
 
     # Remove the drift of the cycle means
-    means = sampled.reshape(cycles, points_per_cycle).mean(axis=1)
-    drift = np.polyfit(np.arange(cycles), means, 1)[0]
+    if drift is None:
+        drift = cycle_drift(time, value, frequency, start, cycles, points_per_cycle)
     position = (grid - start) * frequency - cycles / 2
     sampled = sampled - drift * position
 
@@ -53,6 +66,24 @@ def phasor_at_zero_drift(first, second):
         raise measure.MeasurementError("two runs with equal drift cannot place the zero")
     weight = -drift_a / (drift_b - drift_a)
     return phasor_a + weight * (phasor_b - phasor_a), weight
+
+
+def zero_drift_point(runs):
+    """Phase and phasor of zero drift from runs {phase: (phasor, drift)}, and whether it was extrapolated.
+
+    The zero is interpolated between the neighbouring phases whose drifts change sign, or else
+    extrapolated along the two runs of least drift.
+    """
+    if len(runs) < 2:
+        raise measure.MeasurementError("the zero drift needs two runs or more")
+    phases = sorted(runs)
+    for low, high in zip(phases, phases[1:]):
+        if runs[low][1] * runs[high][1] <= 0:
+            phasor, weight = phasor_at_zero_drift(runs[low], runs[high])
+            return low + weight * (high - low), phasor, False
+    low, high = sorted(sorted(phases, key=lambda phase: abs(runs[phase][1]))[:2])
+    phasor, weight = phasor_at_zero_drift(runs[low], runs[high])
+    return low + weight * (high - low), phasor, True
 
 
 def spur_dbc(gain, amplitude, f_ref):
@@ -116,3 +147,16 @@ def final_state(data, prefixes, skip=()):
     if not state:
         raise measure.MeasurementError("the record holds no node voltage")
     return state
+
+
+def merged_spans(starts, length):
+    """(begin, end) spans of the given length from each start, overlapping ones merged, in time order."""
+    if not length > 0:
+        raise measure.MeasurementError(f"span length {length!r} is not positive")
+    merged = []
+    for begin in sorted(float(start) for start in starts):
+        if merged and begin <= merged[-1][1]:
+            merged[-1][1] = max(merged[-1][1], begin + length)
+        else:
+            merged.append([begin, begin + length])
+    return [tuple(span) for span in merged]

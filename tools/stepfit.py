@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 LEAST_CYCLES = 40
+SHORT_CYCLES = 10
 WORST_FIT = 0.02
 
 
@@ -48,10 +49,10 @@ def stable(gain, zero):
     return bool(np.all(np.abs(roots) < 1.0))
 
 
-def check(errors):
+def check(errors, least=LEAST_CYCLES):
     values = np.asarray(errors, dtype=float)
-    if values.ndim != 1 or len(values) < LEAST_CYCLES:
-        raise measure.MeasurementError(f"a step response needs {LEAST_CYCLES} cycles or more, got {values.size}")
+    if values.ndim != 1 or len(values) < least:
+        raise measure.MeasurementError(f"a step response needs {least} cycles or more, got {values.size}")
     if not np.all(np.isfinite(values)):
         raise measure.MeasurementError("the step response holds a value that is not finite")
     if values[0] == 0:
@@ -59,25 +60,35 @@ def check(errors):
     return values
 
 
-def fit(errors):
+def fit(errors, least=LEAST_CYCLES):
     """Gain, zero, drift and static offset of the sampled loop that best predicts each next cycle.
 
     Each cycle's change of the phase error is fitted as -Kp e_k - Ki (e_0 + ... + e_k), plus a
     constant and a ramp that carry the oscillator's frequency error and a static offset, by
     linear least squares. Fitting the one-step changes keeps one odd cycle (the oscillator's lag
     after the first pump pulse) from bending the whole fit, and the ramp keeps a static offset
-    from biasing the gain. It fails on a response that is too short or not finite, on a loop
-    that is not stable, and on a prediction worse than 2% of the step in rms.
+    from biasing the gain. A response shorter than LEAST_CYCLES (down to least) starts at its
+    own lock point, so it is fitted by the two paths alone, from its second change on: over a
+    few cycles a constant or a ramp cannot be told from the integral path, nor the odd first
+    cycle from the gain. Its drift and offset are returned as zero. The fit fails on a response
+    that is too short or not finite, on a loop that is not stable, and on a prediction worse
+    than 2% of the step in rms.
     """
-    values = check(errors)
+    values = check(errors, least)
     step = abs(values[0])
     change = np.diff(values)
-    cycles = np.arange(1, len(values), dtype=float)
-    basis = np.column_stack([-values[:-1], -np.cumsum(values)[:-1], np.ones(len(change)), cycles])
+    long_response = len(values) >= LEAST_CYCLES
+    columns = [-values[:-1], -np.cumsum(values)[:-1]]
+    if long_response:
+        columns += [np.ones(len(change)), np.arange(1, len(values), dtype=float)]
+    basis = np.column_stack(columns)
+    if not long_response:
+        basis, change = basis[1:], change[1:]
     solution, _, rank, _ = np.linalg.lstsq(basis, change, rcond=None)
     if rank < basis.shape[1]:
         raise measure.MeasurementError("the step response does not move enough to fit a loop")
-    proportional, integral, constant, ramp = solution
+    proportional, integral = solution[:2]
+    constant, ramp = solution[2:] if long_response else (0.0, 0.0)
     rms = float(np.sqrt(np.mean((basis @ solution - change) ** 2)))
     gain = proportional + integral
     if not (integral > 0 and proportional > 0):
@@ -101,13 +112,13 @@ def gain_error_pct(model, transistors):
     return 100.0 * abs(model["gain"] - transistors["gain"]) / transistors["gain"]
 
 
-def step_difference_pct(model, transistors, step):
+def step_difference_pct(model, transistors, step, least=LEAST_CYCLES):
     """Largest per-cycle difference of two step responses in percent of the step.
 
-    Compares the cycles that both responses hold, which must be LEAST_CYCLES or more.
+    Compares the cycles that both responses hold, which must be least or more.
     """
-    model = check(model)
-    transistors = check(transistors)
+    model = check(model, least)
+    transistors = check(transistors, least)
     if not (math.isfinite(step) and step != 0):
         raise measure.MeasurementError("the step must be finite and not zero")
     cycles = min(len(model), len(transistors))
