@@ -16,12 +16,26 @@ SOURCES = {
     "pump": "extracted pump",
     "pump_cell": "extracted pump",
     "spur": "extracted pump",
-    "loop": "extracted pump",
+    "loop": "extracted pump, transistor run",
+    "proportional": "extracted pump and model",
     "model": "model",
     "noise": "estimate, schematic and model",
     "logic": "logic simulation",
     "flow": "routed layout",
 }
+
+
+# The loop bench's lock rows come from its settling run, the others from its transistor run
+FIGURE_SOURCES = {
+    "loop.settled_error_ps": "extracted pump, settling run with the oscillator and divider stand-in",
+    "loop.step_error_pct": "extracted pump and model, both runs",
+    "loop.loop_gain_error_pct": "extracted pump and model, both runs",
+}
+
+
+def source_of(row):
+    bench = row["figure"].split(".")[0]
+    return FIGURE_SOURCES.get(row["figure"], SOURCES.get(bench, bench))
 
 
 class DatasheetError(ValueError):
@@ -111,11 +125,10 @@ def table(rows, values, pending):
              "     - Unit", "     - Source", "     - Status"]
     for row in rows:
         found = values.get(row["name"], {})
-        bench = row["figure"].split(".")[0]
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         lines += [f"   * - {name}", f"     - {row['about']}", f"     - {limit_text(row)}",
                   *[f"     - {corner_cell(found, corner)}" for corner in CORNERS],
-                  f"     - {row.get('unit', '')}", f"     - {SOURCES.get(bench, bench)}",
+                  f"     - {row.get('unit', '')}", f"     - {source_of(row)}",
                   f"     - {status(row, found, pending)}"]
     return lines
 
@@ -138,7 +151,6 @@ def markdown(rows, values, pending, locked):
     lines = ["| Row | Worst (where) | tt, ss_hot, ff_cold | Limit | Source | Status |", "|---|---|---|---|---|---|"]
     for row in rows:
         found = values.get(row["name"], {})
-        bench = row["figure"].split(".")[0]
         name = row["name"]
         if row.get("stretch"):
             name += " (stretch)"
@@ -152,7 +164,7 @@ def markdown(rows, values, pending, locked):
         else:
             worst_text, corners = "not measured", "–"
         lines.append(f"| {name} | {worst_text} | {corners} | {limit_text(row)}{unit} | "
-                     f"{SOURCES.get(bench, bench)} | {status(row, found, pending)} |")
+                     f"{source_of(row)} | {status(row, found, pending)} |")
     return lines
 
 
