@@ -17,10 +17,11 @@ ROOT = spicerun.ROOT
 TEMPLATE = ROOT / "benches/divider.spice"
 DIVIDES = (12, 13, 14, 15, 16)
 FREQUENCIES = (0.5e9, 1.5e9)
-# The first fb_clk rise after the start comes within one period, and every period from it on
-# counts N (runs base/divider at tt, -40 and 125 C, schematic). Each case runs to a quarter
-# period past the last measured rise.
-SETTLE_PERIODS = 1
+# Counting starts at the third fb_clk rise. From its operating point the divider counted 8
+# instead of 16 for its first two periods at ff_cold, 125 C (CI run of commit 76a1b49,
+# schematic), and every period from the third on counts N. Each case runs to a quarter period
+# past the last measured rise.
+SETTLE_PERIODS = 3
 MEASURE_PERIODS = 2
 GUARD_PERIODS = 0.25
 STEPS_PER_CYCLE = 50

@@ -1,17 +1,91 @@
 Runs outside CI
 ===============
 
-Two make targets run benches that CI does not: ``make lead-step`` and ``make crossings``. Both
-use ``benches/extra.toml``, which includes ``signoff/pll.toml`` and adds the crossing corners and
-the bench loop_lead. The figures below come from the runs named with them. The pump is the
-extracted layout in every run, and the other blocks are schematics. The lead step and the vco,
-pump and divider crossings were run on the working tree of commit 7931c5f with the pump bench's
-two-phase schedule and ``benches/loop_lead.py`` added, before obuf gained its oscillator path
-release, which changes only the gate and select logic of obuf. The gate crossings ran on the
-final obuf.
+Three make targets run benches that CI does not: ``make loop-full``, ``make lead-step`` and
+``make crossings``. They use ``benches/extra.toml``, which includes ``signoff/pll.toml`` and adds
+the crossing corners and the benches loop_full and loop_lead. The figures below come from the
+runs named with them. The pump is the extracted layout in every run, and the other blocks are
+schematics.
+
+Whole loop on transistors
+-------------------------
+
+The loop bench in CI takes the specification's two-run form: a settling run of 150 reference
+cycles with an oscillator and divider stand-in, then 16 cycles of the whole core on
+transistors from the lock point. ``make loop-full`` runs the single-run form that it replaces:
+the whole core on transistors for 60 reference cycles from the controller's preset with the
+feedback lagging by 1.25 ns, and the model compared over the same 60 cycles
+(``benches/loop_full.py``). The runs below were made on commit 6c0e593, whose loop code is that
+of the CI run, at each corner (runs build/signoff/loop_full_tt, loop_full_ss_hot and
+loop_full_ff_cold, one CPU each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ff_cold
+     - Limit of the row
+   * - Codes (band, icp)
+     - 4, 1
+     - 7, 4
+     - 0, 0
+     -
+   * - Phase error at the start
+     - 1237.7 ps
+     - 1239.8 ps
+     - 1224.2 ps
+     - 1000 ps or more
+   * - Largest error over the last ten cycles
+     - 73.6 ps
+     - 56.5 ps
+     - 14.2 ps
+     - 150 ps or less
+   * - Count error over the last ten cycles
+     - 0
+     - 0
+     - 0
+     - 0
+   * - Sign of the first correction
+     - right (1)
+     - right (1)
+     - right (1)
+     - 1
+   * - Supply power
+     - 2.33 mW
+     - 1.96 mW
+     - 2.80 mW
+     - 14 mW or less (tt)
+   * - Model against transistors (step_error_pct)
+     - 6.4%
+     - 4.9%
+     - 7.8%
+     - 20% or less
+   * - Loop gain fitted to model and transistors
+     - 4.8%
+     - 7.0%
+     - 10.6%
+     - 20% or less
+   * - CPU time
+     - 25.2 min
+     - 21.8 min
+     - 29.2 min
+     -
+
+After 60 cycles the error is still on the tail of the overshoot (-48 ps at cycle 55 at tt,
+against a settled -75 ps in the settling run), which is why the specification's settling run
+goes on for 150 cycles. On transistors alone those would take about 30 CPU-minutes a corner.
+About 12 of the minutes above are the 60 transistor cycles, 6 to 9 the characterisation for the
+model, and the rest the codes, the bias cell's settling and the free run.
 
 Lead step
 ---------
+
+The lead step and the vco, pump and divider crossings were run on the working tree of commit
+7931c5f with the pump bench's two-phase schedule and ``benches/loop_lead.py`` added, before obuf
+gained its oscillator path release, which changes only the gate and select logic of obuf, and
+before the loop bench took its two-run form. The gate crossings ran on the final obuf.
 
 The loop bench starts with the feedback lagging by 1.25 ns. ``make lead-step`` runs the same
 bench at tt with the feedback leading by 1.25 ns instead (``benches/loop_lead.py``), which

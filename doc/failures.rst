@@ -671,6 +671,14 @@ Pulse sources in the divider and gate benches
    with the same waveforms replaced them. A wrdata file name with a comma fails with "no such
    vector", and the op command ignores .ic, so the ring settles at its balanced point there.
 
+Divider counted from its second period
+   To save time the divider bench counted from the first fb_clk rise after its start, which
+   held at tt and ss_hot. In the CI run of commit 76a1b49 N = 16 counted 8, 8 and then 16 at
+   ff_cold, 125 °C, at both input frequencies, so divider_count read 8. The divider starts from
+   its operating point in a state that divides by 8 for two periods. Counting now starts at the
+   third rise again, as before, and every case counts N at ff_cold (run lead.div_ff), at about
+   3 CPU-minutes a run instead of 2.
+
 Rows not met yet
 ----------------
 

@@ -165,7 +165,7 @@ def test_frequency_deck_runs_each_ratio_from_its_own_pins():
     for line, divide in zip(trans, (12, 16)):
         step, stop = float(line.split()[1]), float(line.split()[2])
         assert step == pytest.approx(40e-12, rel=1e-3)
-        assert stop == pytest.approx(3.25 * divide * 2e-9, rel=1e-3)
+        assert stop == pytest.approx(5.25 * divide * 2e-9, rel=1e-3)
     first, second = lines.index(trans[0]), lines.index(trans[1])
     assert "alter vc_p2 dc=1.8" in lines[:first] and "alter vc_div_ext dc=0" in lines[:first]
     assert "alter vc_p2 dc=0" in lines[first:second] and "alter vc_div_ext dc=1.8" in lines[first:second]
