@@ -19,16 +19,17 @@ FIRST_BAND = 4
 FIRST_VCTRL = 0.9
 CONTROL_RANGE = (0.6, 1.2)
 # Typical band step and relative gain, used only until two points of one band give the slope
-BAND_STEP = 1.118
+BAND_STEP = 1.14
 RELATIVE_GAIN = 0.8
 ATTEMPTS = 4
-# The duty is read after SETTLE and must agree with the window before it. After 40 ns it reads
-# within 0.04 points of a 150 ns settle (runs h_osc/duty_tt1 and duty_ff1 against 150 ns runs
-# at tt and ff_cold, schematic).
-SETTLE = 40e-9
+# The duty is read after SETTLE and must agree with the window before it. The restorer in obuf
+# settles within 0.1 points by 50 ns in every sample (run h_obuf/mcf70, schematic). Its loop
+# turns the simulator's timing error on fast edges into duty, which at 50 steps a cycle wanders
+# by up to 0.4 points (run h_obuf/mcf1), so this run takes 70 steps a cycle.
+SETTLE = 50e-9
 MEASURE_CYCLES = 16
 SETTLED_PCT = 0.3
-STEPS_PER_CYCLE = 50
+STEPS_PER_CYCLE = 70
 
 
 def progress(text):

@@ -13,7 +13,7 @@ RTL = ROOT / "rtl"
 MODEL = ROOT / "model"
 TB = ROOT / "tb"
 
-# Oscillator scale that leaves every band below N = 16 at 1.05 V
+# Oscillator scale that leaves every band below N = 16 at the high tap
 UNREACHABLE_SCALE = 0.5
 
 

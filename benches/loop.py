@@ -29,10 +29,8 @@ PERIOD = 1 / F_REF
 DIVIDE = 16
 TARGET = DIVIDE * F_REF
 STEP = 1.25e-9
-SEARCH_VCTRL = 0.90
-WINDOW = (0.75, 1.05)
 FIRST_BANDS = (3, 4)
-BAND_RATIO = 1.12
+BAND_RATIO = 1.14
 RELATIVE_GAIN = 0.6
 WORKERS = 1
 CODES = {"kv": oscillator.KV_DEFAULT, "cint_sel": 0}
@@ -69,7 +67,7 @@ DIVIDER_LOW_CYCLES = 3
 # stage at the bottom of their swing, and they take microseconds to recover.
 RING_START = {"xcore.ph0": 0.0, "xcore.ph1": 0.0, "xcore.ph2": 0.0}
 
-VECTORS = ["v(ref_clk)", "v(xcore.ref_pfd)", "v(fb_clk)", "v(clk_out)", "v(vctrl)", "v(vint)",
+VECTORS = ["v(ref_clk)", "v(xcore.ref_pfd)", "v(fb_clk)", "v(clk_vco)", "v(vctrl)", "v(vint)",
            "i(vdd_core)"]
 SETTLE_VECTORS = ["v(ref_clk)", "v(xcore.ref_pfd)", "v(fb_clk)", "v(vctrl)", "v(vint)", "v(xcore.ib_cp)"]
 
@@ -222,21 +220,31 @@ def band_estimate(frequencies):
     return estimate
 
 
+def corner_window(env):
+    """The precharge ladder's low, middle and high taps at the corner, in volts."""
+    taps = characterise.measure_vset(env, env["dir"] / "vset")
+    window = characterise.window_levels(taps, env["vdd"])
+    progress(f"ladder taps at this corner: {window[0]:.3f}, {window[1]:.3f} and {window[2]:.3f} V")
+    return window
+
+
 def choose_codes(env, workers):
     """Band, pump code, preset vctrl and the oscillator samples as the controller would see them
     at N = 16.
 
-    The band search and the gain trim run on oscillator runs with vctrl forced, as counts over
-    COUNT_CYCLES reference periods. The preset comes from the quadratic through the chosen
-    band's frequencies at the window ends and at the search voltage.
+    The band search and the gain trim run on oscillator runs with vctrl forced to the ladder's
+    taps at the corner, as counts over COUNT_CYCLES reference periods. The preset comes from the
+    quadratic through the chosen band's frequencies at the three taps.
     """
     rules = controller_parameters()
     cycles = rules["COUNT_CYCLES"]
+    window = corner_window(env)
+    search_vctrl = window[1]
     frequencies = {}
     wanted = list(FIRST_BANDS)
     for round_number in range(8):
         estimate = band_estimate(frequencies) if frequencies else None
-        found = oscillator_points(env, [(band, SEARCH_VCTRL) for band in wanted], workers, f"search{round_number}",
+        found = oscillator_points(env, [(band, search_vctrl) for band in wanted], workers, f"search{round_number}",
                                   estimate)
         frequencies.update({band: frequency for (band, _), frequency in found.items()})
         band = search_band({key: count_of(value, cycles) for key, value in frequencies.items()}, cycles)
@@ -251,19 +259,19 @@ def choose_codes(env, workers):
              f"{count_of(frequencies[band], cycles)} against {cycles})")
 
     # Trim at the window ends and preset between them
-    ends = oscillator_points(env, [(band, vctrl) for vctrl in WINDOW], workers, "window",
-                             lambda _, vctrl: frequencies[band] * (1 + RELATIVE_GAIN * (vctrl - SEARCH_VCTRL)))
+    ends = oscillator_points(env, [(band, vctrl) for vctrl in (window[0], window[2])], workers, "window",
+                             lambda _, vctrl: frequencies[band] * (1 + RELATIVE_GAIN * (vctrl - search_vctrl)))
     samples = {vctrl: frequency for (_, vctrl), frequency in ends.items()}
-    low, high = (count_of(samples[vctrl], cycles) for vctrl in WINDOW)
+    low, high = (count_of(samples[vctrl], cycles) for vctrl in (window[0], window[2]))
     if not low <= cycles <= high:
         raise measure.MeasurementError(f"calibration would fail: counts {low} and {high} at the window ends "
                                        f"do not hold the target {cycles}")
     icp = trimmed_icp(low, high, rules["TRIM_TARGET"])
-    samples[SEARCH_VCTRL] = frequencies[band]
+    samples[search_vctrl] = frequencies[band]
     preset, gain = preset_voltage(samples, TARGET)
     progress(f"trim counts {low} and {high}, icp {icp}; preset vctrl {preset:.4f} V, "
              f"oscillator gain {gain / 1e6:.0f} MHz/V there")
-    return {"band": band, "icp": icp, "preset": preset, "gain": gain, "samples": samples}
+    return {"band": band, "icp": icp, "preset": preset, "gain": gain, "samples": samples, "window": window}
 
 
 def choose_preset(env, workers):
@@ -276,12 +284,14 @@ def codes_from_table(params):
     """Band, pump code, preset and oscillator samples from the characterisation's own table.
 
     The characterisation runs every band at the corner over the calibration window, so the band
-    search and the gain trim read its table exactly as choose_codes reads its oscillator runs.
+    search and the gain trim read its table at the ladder's taps exactly as choose_codes reads its
+    oscillator runs.
     """
     rules = controller_parameters()
     cycles = rules["COUNT_CYCLES"]
     if int(params.get("vco_temps", 0)) != 1:
         raise measure.MeasurementError("the loop bench reads a table of the corner's temperature alone")
+    window = characterise.window_levels(params, params["vdda"])
     points = [float(params[f"vco_vctrl[{index}]"]) for index in range(int(params["vco_points"]))]
 
     def frequency(band, vctrl):
@@ -290,10 +300,10 @@ def codes_from_table(params):
             raise measure.MeasurementError(f"the oscillator table has no point at {vctrl} V")
         return float(params[f"vco_freq[0][{band}][{matches[0]}]"])
 
-    middle = {band: frequency(band, SEARCH_VCTRL) for band in range(8)}
+    middle = {band: frequency(band, window[1]) for band in range(8)}
     band = search_band({key: count_of(value, cycles) for key, value in middle.items()}, cycles)
-    samples = {vctrl: frequency(band, vctrl) for vctrl in (*WINDOW, SEARCH_VCTRL)}
-    low, high = (count_of(samples[vctrl], cycles) for vctrl in WINDOW)
+    samples = {vctrl: frequency(band, vctrl) for vctrl in window}
+    low, high = (count_of(samples[vctrl], cycles) for vctrl in (window[0], window[2]))
     if not low <= cycles <= high:
         raise measure.MeasurementError(f"calibration would fail: counts {low} and {high} at the window ends "
                                        f"do not hold the target {cycles}")
@@ -302,7 +312,7 @@ def codes_from_table(params):
     progress(f"band {band} kept by the search (count {count_of(middle[band], cycles)} against {cycles}), trim "
              f"counts {low} and {high}, icp {icp}; preset vctrl {preset:.4f} V, oscillator gain {gain / 1e6:.0f} "
              "MHz/V there")
-    return {"band": band, "icp": icp, "preset": preset, "gain": gain, "samples": samples}
+    return {"band": band, "icp": icp, "preset": preset, "gain": gain, "samples": samples, "window": window}
 
 
 # Decks
@@ -558,7 +568,7 @@ def free_run(env, parameters, state):
     vdd = env["vdd"]
     feedback = edges(data, "v(fb_clk)", vdd)
     reference = edges(data, "v(xcore.ref_pfd)", vdd)
-    outputs = edges(data, "v(clk_out)", vdd)
+    outputs = edges(data, "v(clk_vco)", vdd)
     after = feedback[feedback > FREE_START]
     if len(after) == 0 or len(reference) == 0:
         raise measure.MeasurementError("no feedback or ref_pfd edge in the free-running run")
@@ -626,7 +636,7 @@ def transistor_run(env, codes, state, vint_start, gain, cycles, clock):
     if len(errors) < cycles:
         raise measure.MeasurementError(f"the transistor run measured {len(errors)} cycles, not {cycles}")
     crystal = edges(data, "v(ref_clk)", vdd)
-    outputs = edges(data, "v(clk_out)", vdd)
+    outputs = edges(data, "v(clk_vco)", vdd)
     before = outputs[(outputs > FREQUENCY_FROM) & (outputs <= release_at)]
     start_offset = measure.frequency(before) - TARGET
     progress(f"transistor run starts at {start_offset / TARGET * 1e6:+.0f} ppm from the target ({clock})")

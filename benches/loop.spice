@@ -111,7 +111,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 tran 10p $&t_stop_run 0 25p
-wrdata waves.txt v(ref_clk) v(xcore.ref_pfd) v(fb_clk) v(clk_out) v(vctrl) v(vint) i(vdd_core)
+wrdata waves.txt v(ref_clk) v(xcore.ref_pfd) v(fb_clk) v(clk_vco) v(vctrl) v(vint) i(vdd_core)
 quit
 .endc
 .end

@@ -23,6 +23,7 @@ SCALE_MARGIN = 0.005
 BANDWIDTH = (1e6, 2e6)
 PHASE_MARGIN = 50.0
 TARGETS = range(300, 1501, 2)
+CINT_SELECTS = (0, 1)
 
 
 def progress(text):
@@ -38,14 +39,14 @@ def cpu_seconds():
     return total
 
 
-def trimmed_loops(tuning, params, divide_results):
+def trimmed_loops(tuning, params, divide_results, cint_sel=0, r_seg=None):
     """Loop figures of each N from the band, icp and vctrl that the calibration reached."""
     loops = {}
     for divide, result in divide_results.items():
         if result["cal_fail"] or not result["locked"]:
             continue
         loops[divide] = loopmodel.trimmed_loop(tuning, params, divide, result["band"], result["icp"],
-                                               result["vctrl"])
+                                               result["vctrl"], cint_sel=cint_sel, r_seg=r_seg)
     return loops
 
 
@@ -100,17 +101,28 @@ def main():
                  f"after {result['lock_time_s'] * 1e6:.1f} us at vctrl {result['vctrl']:.4f} V, highest "
                  f"{result['cal_fmax_hz'] / 1e6:.1f} MHz (curves predict band {expected['band']}, icp {expected['icp']})")
 
-    # Linear loop of each N with the trimmed icp
-    loops = trimmed_loops(tuning, params, calibrations)
-    for divide, figures in loops.items():
-        progress(f"N = {divide}: I_CP {figures['i_cp'] * 1e6:.2f} uA, K_VCO {figures['kvco'] / 1e6:.1f} MHz/V, "
-                 f"R_eq {figures['r_eq_ohm'] / 1e3:.2f} kohm, bandwidth {figures['bandwidth_hz'] / 1e6:.3f} MHz, "
-                 f"phase margin {figures['phase_margin_deg']:.1f} deg, peaking {figures['peaking_db']:.2f} dB")
-    good, centre = loopmodel.target_window(tuning, params, DIVIDES, TARGETS, BANDWIDTH, PHASE_MARGIN)
+    # Linear loop of each N with the trimmed icp, at both cint_sel codes
+    # The calibration does not depend on C_int, so the band, icp and vctrl reached with
+    # cint_sel = 0 hold for cint_sel = 1 as well.
+    if "r_int_seg_ohm" not in details:
+        raise loopmodel.LoopError("the characterisation gave no series resistance of the C_int segment")
+    r_seg = details["r_int_seg_ohm"]
+    progress(f"C_int segment: {params['c_int_seg'] * 1e12:.2f} pF behind {r_seg:.0f} ohm, zero at "
+             f"{1 / (2 * math.pi * r_seg * params['c_int_seg']) / 1e6:.1f} MHz")
+    loops = {select: trimmed_loops(tuning, params, calibrations, select, r_seg) for select in CINT_SELECTS}
+    for select, select_loops in loops.items():
+        for divide, figures in select_loops.items():
+            progress(f"N = {divide}, cint_sel {select}: I_CP {figures['i_cp'] * 1e6:.2f} uA, K_VCO "
+                     f"{figures['kvco'] / 1e6:.1f} MHz/V, R_eq {figures['r_eq_ohm'] / 1e3:.2f} kohm, bandwidth "
+                     f"{figures['bandwidth_hz'] / 1e6:.3f} MHz, phase margin {figures['phase_margin_deg']:.1f} deg, "
+                     f"peaking {figures['peaking_db']:.2f} dB")
+    good, centre = loopmodel.target_window(tuning, params, DIVIDES, TARGETS, BANDWIDTH, PHASE_MARGIN, r_seg)
     if good:
-        progress(f"TRIM_TARGET from {good[0]} to {good[-1]} meets the bandwidth and phase margin rows at every N")
+        progress(f"TRIM_TARGET from {good[0]} to {good[-1]} meets the bandwidth and phase margin rows at every N "
+                 f"and both cint_sel codes")
     else:
-        progress("no TRIM_TARGET meets the bandwidth and phase margin rows at every N at this corner")
+        progress("no TRIM_TARGET meets the bandwidth and phase margin rows at every N and both cint_sel codes "
+                 "at this corner")
     if centre is not None:
         progress(f"TRIM_TARGET {centre} centres the bandwidths on 1.41 MHz at this corner")
 
@@ -150,11 +162,20 @@ def main():
 
     # Figures
     measure.print_figure("cal_fmax_mhz", max(highest) / 1e6)
-    if loops:
-        widths = [figures["bandwidth_hz"] for figures in loops.values()]
-        measure.print_figure("bw_min_mhz", min(widths) / 1e6)
-        measure.print_figure("bw_max_mhz", max(widths) / 1e6)
-        measure.print_figure("pm_min_deg", min(figures["phase_margin_deg"] for figures in loops.values()))
+    # Worst of both cint_sel codes, then each code alone
+    if loops[0]:
+        every = [figures for select_loops in loops.values() for figures in select_loops.values()]
+        narrowest, widest, margin = loopmodel.loop_extremes(every)
+        measure.print_figure("bw_min_mhz", narrowest / 1e6)
+        measure.print_figure("bw_max_mhz", widest / 1e6)
+        measure.print_figure("pm_min_deg", margin)
+        for select, select_loops in loops.items():
+            narrowest, widest, margin = loopmodel.loop_extremes(select_loops.values())
+            progress(f"cint_sel {select}: bandwidth {narrowest / 1e6:.3f} to {widest / 1e6:.3f} MHz, phase margin "
+                     f"{margin:.1f} deg or more over N = {', '.join(str(divide) for divide in select_loops)}")
+            measure.print_figure(f"bw_min_mhz_cint{select}", narrowest / 1e6)
+            measure.print_figure(f"bw_max_mhz_cint{select}", widest / 1e6)
+            measure.print_figure(f"pm_min_deg_cint{select}", margin)
     measure.print_figure("ramp_band_changes", band_changes)
     measure.print_figure("ramp_lock_losses", lock_losses)
     if margins:

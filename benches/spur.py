@@ -138,7 +138,7 @@ def settled_bias(env):
     return state
 
 
-def deck(env, mode, vlock, icp, phases, save_from, state=None, grid=None, tag=None, stop=None):
+def deck(env, mode, vlock, icp, phases, save_from, state=None, grid=None, tag=None, stop=None, cint_sel=0):
     """Transient deck of the reference side, detector, pump, filter and vccs input.
 
     mode is 'search' (vctrl and vint held by sources, their charge recorded), 'lock' (vctrl and
@@ -157,7 +157,7 @@ def deck(env, mode, vlock, icp, phases, save_from, state=None, grid=None, tag=No
     lines.append("cfb fb_clk 0 10f")
 
     # Static controls through 1 kohm
-    levels = dict(STATIC_LEVELS, en=0 if mode == "leak" else 1)
+    levels = dict(STATIC_LEVELS, en=0 if mode == "leak" else 1, cint_sel=cint_sel)
     for bit in range(3):
         levels[f"icp{bit}"] = (icp >> bit) & 1
     if mode == "leak":
@@ -206,9 +206,9 @@ def deck(env, mode, vlock, icp, phases, save_from, state=None, grid=None, tag=No
 # Lock point and oscillator gain
 
 def lock_point(env):
-    """Band, pump code and lock vctrl at N = 16 by the controller's rules."""
-    band, icp, vlock, _ = loop.choose_preset(env, WORKERS)
-    return band, icp, vlock
+    """Band, pump code, lock vctrl and the ladder's taps at N = 16 by the controller's rules."""
+    codes = loop.choose_codes(env, WORKERS)
+    return codes["band"], codes["icp"], codes["preset"], codes["window"]
 
 
 def oscillator_gain(env, band, vlock):
@@ -315,22 +315,31 @@ def lock_ripple(env, vlock, icp, phase, state, name):
 
 
 def leakage(env, vlock, icp, state):
-    """Mean currents into vctrl and vint held at vlock, pump idle and reset open.
+    """Mean currents into vctrl and vint held at vlock, pump idle and reset open, at the
+    cint_sel code whose net leakage is larger.
 
     The run starts from the settled bias cell and the pump's operating point, which is its idle
-    state, so that ib_cp and vbuf do not drift as they do after the pulses stop.
+    state, so that ib_cp and vbuf do not drift as they do after the pulses stop. With
+    cint_sel = 1 the segment's switch has both its diffusions on vint.
     """
     total = LEAK_SETTLE + LEAK_CYCLES
     save_from = (LEAK_SETTLE - 1) * PERIOD
-    spicerun.run(deck(env, "leak", vlock, icp, [PERIOD / 4] * (total + 1), save_from, state), env["dir"], "leak")
-    data = measure.read_wrdata(env["dir"] / "leak.dat", ["leak_vctrl", "leak_vint"])
-    parts = {}
-    for node in ("vctrl", "vint"):
-        cycles = [measure.average(data["time"], data[f"leak_{node}"], cycle * PERIOD, (cycle + 1) * PERIOD)
-                  for cycle in range(LEAK_SETTLE, total)]
-        parts[node] = float(np.mean(cycles))
-        progress(f"leakage onto {node} by cycle: " + " ".join(f"{value * 1e12:+.1f}" for value in cycles) + " pA")
-    return parts
+    worst = None
+    for select in (0, 1):
+        spicerun.run(deck(env, "leak", vlock, icp, [PERIOD / 4] * (total + 1), save_from, state, cint_sel=select),
+                     env["dir"], f"leak_cint{select}")
+        data = measure.read_wrdata(env["dir"] / "leak.dat", ["leak_vctrl", "leak_vint"])
+        parts = {}
+        for node in ("vctrl", "vint"):
+            cycles = [measure.average(data["time"], data[f"leak_{node}"], cycle * PERIOD, (cycle + 1) * PERIOD)
+                      for cycle in range(LEAK_SETTLE, total)]
+            parts[node] = float(np.mean(cycles))
+            progress(f"leakage onto {node} with cint_sel {select} by cycle: "
+                     + " ".join(f"{value * 1e12:+.1f}" for value in cycles) + f" pA {cpu_note()}")
+        (env["dir"] / "leak.dat").unlink()
+        if worst is None or abs(parts["vctrl"] + parts["vint"]) > abs(worst["vctrl"] + worst["vint"]):
+            worst = parts
+    return worst
 
 
 def main():
@@ -339,12 +348,13 @@ def main():
     progress(f"spur bench at {env['corner']}, vdd = {env['vdd']} V, run folder {env['dir']}")
 
     # Find the lock point as the controller would, and the gain there
-    band, icp, vlock = lock_point(env)
+    band, icp, vlock, window = lock_point(env)
     progress(f"lock point: band {band}, icp {icp}, vctrl {vlock:.4f} V {cpu_note()}")
     gain = oscillator_gain(env, band, vlock)
     measure.print_figure("kvco_mhz_per_v", gain / 1e6)
     rules = loop.controller_parameters()
-    low, high = ripple.gain_range(rules["TRIM_TARGET"], rules["COUNT_CYCLES"], loop.WINDOW, loop.DIVIDE, F_REF)
+    low, high = ripple.gain_range(rules["TRIM_TARGET"], rules["COUNT_CYCLES"], (window[0], window[2]), loop.DIVIDE,
+                                 F_REF)
     progress(f"the gain trim keeps icp inside 0 to 7 from {low / 1e6:.1f} to {high / 1e6:.1f} MHz/V at N = {loop.DIVIDE} "
              f"{cpu_note()}")
 

@@ -8,20 +8,21 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
+import characterise  # noqa: E402
 import measure  # noqa: E402
 import oscillator  # noqa: E402
 import spicerun  # noqa: E402
 
 BANDS = tuple(range(8))
-LEVELS = (0.6, 0.75, 1.05, 1.2)
+RANGE_ENDS = (0.6, 1.2)
 KV = oscillator.KV_DEFAULT
 WORKERS = 1
 
 # Typical-corner tuning, used only to size the time step and the run length. The two extreme
 # points are run first with wide margins, and their measured ratio to the estimate sizes the
-# other runs.
-TYPICAL_BAND0 = 470e6
-TYPICAL_BAND_STEP = 1.118
+# other runs. Band 0 at 0.75 V and the band step are those of run h_ring/vco_tt (schematic).
+TYPICAL_BAND0 = 400e6
+TYPICAL_BAND_STEP = 1.14
 TYPICAL_SLOPE = 0.8
 
 
@@ -44,8 +45,15 @@ def main():
     env = spicerun.bench_environment()
     progress(f"oscillator bench at {env['corner']}, vdd = {env['vdd']} V, run folder {env['dir']}")
 
+    # Calibration window at the ladder's own taps for this supply and temperature
+    taps = characterise.measure_vset(env, env["dir"] / "vset")
+    low_tap, _, high_tap = characterise.window_levels(taps, env["vdd"])
+    window = (low_tap, high_tap)
+    levels = (RANGE_ENDS[0], low_tap, high_tap, RANGE_ENDS[1])
+    progress(f"calibration window {low_tap:.3f} to {high_tap:.3f} V from the ladder")
+
     # Run the slowest and the fastest point first, then size the others from their ratio
-    extremes = [(BANDS[0], LEVELS[0], KV, None), (BANDS[-1], LEVELS[-1], KV, None)]
+    extremes = [(BANDS[0], levels[0], KV, None), (BANDS[-1], levels[-1], KV, None)]
     results = oscillator.run_points(env, extremes, WORKERS, report=report)
     low, high = (results[point]["frequency"] / estimate(*point[:2]) for point in extremes)
     progress(f"this corner runs at {low:.2f} to {high:.2f} times the typical estimate")
@@ -53,7 +61,7 @@ def main():
     def scaled(band, vctrl, kv, temp):
         return (low + (high - low) * band / BANDS[-1]) * estimate(band, vctrl)
 
-    others = [(band, vctrl, KV, None) for band in BANDS for vctrl in LEVELS
+    others = [(band, vctrl, KV, None) for band in BANDS for vctrl in levels
               if (band, vctrl, KV, None) not in results]
     results.update(oscillator.run_points(env, others, WORKERS, estimate=scaled, report=report))
     table = {band: {} for band in BANDS}
@@ -63,30 +71,34 @@ def main():
         details[(band, vctrl)] = (result["duty"], result["currents"])
 
     # Tuning table as comments and as a file for the plot
-    print("# band " + " ".join(f"{vctrl:9.2f} V" for vctrl in LEVELS), flush=True)
+    print("# band " + " ".join(f"{vctrl:9.3f} V" for vctrl in levels), flush=True)
     for band in BANDS:
-        print(f"# {band:4d} " + " ".join(f"{table[band][vctrl]:7.1f} MHz" for vctrl in LEVELS),
+        print(f"# {band:4d} " + " ".join(f"{table[band][vctrl]:7.1f} MHz" for vctrl in levels),
               flush=True)
     with open(env["dir"] / "tuning.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["band", "vctrl_v", "frequency_mhz"])
         for band in BANDS:
-            for vctrl in LEVELS:
+            for vctrl in levels:
                 writer.writerow([band, vctrl, f"{table[band][vctrl]:.3f}"])
 
     # Gain of the band nearest 800 MHz at the middle of the window
-    middle = {band: (table[band][0.75] + table[band][1.05]) / 2 for band in BANDS}
+    span = high_tap - low_tap
+    middle = {band: (table[band][low_tap] + table[band][high_tap]) / 2 for band in BANDS}
     nearest = min(BANDS, key=lambda band: abs(middle[band] - 800))
-    gain = (table[nearest][1.05] - table[nearest][0.75]) / 0.3
-    duty, currents = details[(nearest, 1.05)]
-    progress(f"band {nearest} is nearest 800 MHz at 0.9 V")
-    progress(f"at band {nearest}, 1.05 V: duty {duty:.1f} %, supply "
+    gain = (table[nearest][high_tap] - table[nearest][low_tap]) / span
+    duty, currents = details[(nearest, high_tap)]
+    progress(f"band {nearest} is nearest 800 MHz in the middle of the window")
+    for band in BANDS[:-1]:
+        progress(f"band {band} to {band + 1}: step {100 * (middle[band + 1] / middle[band] - 1):.1f} %, "
+                 f"window {table[band][high_tap] / table[band][low_tap]:.3f}")
+    progress(f"at band {nearest}, {high_tap:.3f} V: duty {duty:.1f} %, supply "
              + ", ".join(f"{block} {currents[f'i(vdd_{block})'] * 1e6:.0f} uA" for block in oscillator.SUPPLIES)
              + f", ib_vccs {currents['i(vib)'] * 1e6:.2f} uA")
     for band in BANDS:
-        progress(f"band {band} gain {(table[band][1.05] - table[band][0.75]) / 0.3:.0f} MHz/V")
+        progress(f"band {band} gain {(table[band][high_tap] - table[band][low_tap]) / span:.0f} MHz/V")
 
-    figures = measure.band_figures(table)
+    figures = measure.band_figures(table, window=window, ends=RANGE_ENDS)
     measure.print_figure("f_low_mhz", figures["f_low"])
     measure.print_figure("f_high_mhz", figures["f_high"])
     measure.print_figure("overlap_pct", figures["overlap_pct"])

@@ -42,8 +42,15 @@ xmseln selb cint_sel vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 a
 xmselp selb cint_sel vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * segment switch, sees vint on both sides while open
-xmsn vint cint_sel seg vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; switch, about 1 kohm in series with 12 pF
-xmsp vint selb seg vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; pmos half of the gate
+* Both halves are low-threshold, because at ss and -40 C a regular pmos leaves a gap near
+* mid-rail where neither half conducts (5.7 kohm at 1.0 V with 16/40 um, 0.4 kohm with the
+* low-threshold pmos; runs h_cint/sw and h_cint/cell, schematic). Off, each gate sits 0.45
+* to 1.35 V beyond its terminals, so the channel leaks nothing and only the junctions count.
+* The inner strips of the fingers, the smaller diffusion, face vint. A toggle of cint_sel
+* injects under 0.5 mV onto vint, and it toggles only while the output is gated, before
+* precharge.
+xmsn vint cint_sel seg vssa sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16 ; carries the low end, where the pmos has little overdrive, kept small for its junction leakage
+xmsp vint selb seg vdda sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=4 ad=6.96 as=10.44 pd=49.16 ps=73.74 ; minimum lvt length, 48 um holds the pair at 400 ohm or less over 0.45 to 1.35 V at every corner
 xmhn hold selb seg vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; connects the follower while the segment is out
 xmhp hold cint_sel seg vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; pmos half
 

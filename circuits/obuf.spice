@@ -2,8 +2,7 @@
 .subckt obuf vdda vssa ph0 ph1 ph2 ref_clk out_en bypass clk_out clk_vco
 
 * Phase receivers, one per ring phase
-* The NMOS is widened until the receiver threshold sits at the middle of the ring swing,
-* which sets the clk_out duty cycle.
+* The NMOS is widened until the receiver threshold sits at the middle of the ring swing.
 xprx0 q0 ph0 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; receiver, threshold at mid-swing, same load on every phase
 xnrx0 q0 ph0 vssa vssa sky130_fd_pr__nfet_01v8 w=0.66 l=0.15 ad=0.191 as=0.191 pd=1.9 ps=1.9 ; receiver, threshold at mid-swing, same load on every phase
 xprx1 q1 ph1 vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; receiver, threshold at mid-swing, same load on every phase
@@ -20,10 +19,59 @@ xpdmy dummy q2 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4
 xndmy dummy q2 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; dummy, loads q2 like q0 and q1
 
 * Oscillator clock
-xpco1 cob q0 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fanout 2
-xnco1 cob q0 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fanout 2
-xpco2 co cob vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the flip-flop clocks and the gate
-xnco2 co cob vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the flip-flop clocks and the gate
+xpco1 cin q0 vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fanout 2, same load on q0 as on q1 and q2
+xnco1 cin q0 vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fanout 2, same load on q0 as on q1 and q2
+xpce ce cin vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; buffer, keeps the switching of cx off q0 and the ring
+xnce ce cin vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; buffer, keeps the switching of cx off q0 and the ring
+xpcd ce_d cin vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.65 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; long, lags ce by about 155 ps at tt (run h_obuf/edge)
+xncd ce_d cin vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.65 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, lags ce by about 155 ps at tt (run h_obuf/edge)
+xncx1 cx ce cx_n vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pair, cx falls only after ce_d
+xncx2 cx_n ce_d vssa vssa sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; series pair, cx falls only after ce_d
+xpcx1 cx ce dcc_p vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; next to cx, isolates the loop's devices before cx falls
+xpdcs dcc_p vdcc vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.3 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; set by the loop, with xpdcf spans 42 to 71% at 792 MHz and tt for vdcc of 0.15 to 1.1 V (run h_obuf/edge)
+xpdcf dcc_p vssa vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; always on, keeps co falling at any vdcc
+xpcxk dcc_p co vdda vdda sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; keeper, restores cx and dcc_p to vdda soon after co falls
+xpco2 co cx vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; drives the flip-flop clocks, the gate and the replica
+xnco2 co cx vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; drives the flip-flop clocks, the gate and the replica
+xpcb cob co vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fanout 2
+xncb cob co vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; fanout 2
+
+* Duty-cycle restorer
+* The loop moves only the fall of co, through the pull-up of cx. The rise of co follows ce_d,
+* and the keeper recharges cx and dcc_p before every rise, so the rise starts from the same
+* state whatever vdcc is. The flip-flops are clocked from co after the stage, so they still
+* change while the gate's own clock is low.
+* The sense node cr is a replica of the gate's input stage, so the loop sees co's fall at the
+* gate's threshold. co is never gated, so the setting holds while clk_out is stopped.
+xpcr cr co vdda vdda sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xpgoa
+xncr1 cr co cr_n vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xngoa
+xncr2 cr_n vdda vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; as xngob, always on
+xrdca cr dcc_a vssa sky130_fd_pr__res_high_po w=0.35 l=64 ; 59 kohm with the pair's gate averages cr over about 2 ns, and dwarfs the replica's on-resistance
+xrdcr vdda dcc_b vssa sky130_fd_pr__res_high_po w=0.35 l=205 ; target 48.75% at cr, which centres clk_out on 50% (run h_obuf/so_duty2)
+xrdcg dcc_b vssa vssa sky130_fd_pr__res_high_po w=0.35 l=195 ; target 48.75% at cr, which centres clk_out on 50% (run h_obuf/so_duty2)
+xndci dcc_d dcc_a dcc_s vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, 8 um2 for an offset sigma of 3.4 mV with the mirror, 0.2% of duty (run h_obuf/ota)
+xndco vdcc dcc_b dcc_s vssa sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, 8 um2 for an offset sigma of 3.4 mV with the mirror, 0.2% of duty (run h_obuf/ota)
+xpdcd dcc_d dcc_d vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror, 8 um2, puts dcc_d near the working vdcc
+xpdcm vdcc dcc_d vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror, 8 um2, puts dcc_d near the working vdcc
+xrdct dcc_s vssa vssa sky130_fd_pr__res_high_po w=0.35 l=21 ; tail, 19.5 kohm gives about 11 uA without a bias input
+xcdcc vdcc vssa sky130_fd_pr__cap_mim_m3_1 w=14 l=14 ; 392 fF integrator, against the 2 ns average and the mirror pole
+
+* Restorer start
+* The ring can stand with co at either level (power-up, pd, an operating point), and the loop
+* would then start from an end stop. While dcc_t, a slow average of cr, lies outside about
+* 0.5 to 1.3 V, vdcc is held at the mirror's diode voltage and dcc_a near dcc_b, so the loop
+* starts close to its working point.
+xrdcu cr dcc_t vssa sky130_fd_pr__res_high_po w=0.35 l=215 ; 200 kohm with xcdcu keeps dcc_t inside the window while the ring runs
+xcdcu dcc_t vssa sky130_fd_pr__cap_mim_m3_1 w=2 l=2 ; 8 fF
+xpdh dcc_h dcc_t vdda vdda sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; lvt against a long NMOS, upper threshold near 1.3 V (run h_obuf/det)
+xndh dcc_h dcc_t vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, upper threshold near 1.3 V
+xpdw1 dcc_r dcc_t vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, lower threshold near 0.5 V
+xpdw2 dcc_r dcc_h vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, lower threshold near 0.5 V
+xndw1 dcc_r dcc_t dcc_w vssa sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; lvt, lower threshold near 0.5 V (run h_obuf/det)
+xndw2 dcc_w dcc_h vssa vssa sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; logic
+xndr vdcc dcc_r dcc_d vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; switch, minimum
+xndq vdda dcc_r dcc_a vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; follower, lifts dcc_a to about 0.8 V with co high (run h_obuf/stf)
+xpdq vssa dcc_h dcc_a vdda sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; lvt follower, pulls dcc_a to about 1 V with co low (run h_obuf/stf)
 
 * Reference clock
 xprc1 rcb ref_clk vdda vdda sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small input load on ref_clk
@@ -181,6 +229,8 @@ cw_q1 q1 vssa 2f
 cw_q2 q2 vssa 2f
 cw_co co vssa 4f
 cw_cob cob vssa 2f
+cw_ce ce vssa 2f
+cw_cx cx vssa 1f
 cw_rc rc vssa 3f
 cw_rcb rcb vssa 2f
 cw_ref_clk ref_clk vssa 5f

@@ -127,7 +127,7 @@ outside 12 to 16, is refused with pslverr and changes nothing.
      - band and icp in use, sequencer state
    * - 0x18
      - COUNTS
-     - [11:0] count at 0.75 V, [27:16] count at 1.05 V
+     - [11:0] count at the low tap, [27:16] count at the high tap
      - read only
      - the last calibration's counts over 512 reference cycles
 
@@ -202,20 +202,20 @@ Blocks and area
      - Cascode pump, I_CP = (4 + icp)·I_u from 100 µm² PMOS and 16 µm² NMOS units, switched legs steered to vctrl or vbuf, complementary-input unity-gain amplifier, C_prop 0.916 pF and its reset gate (n 120 µm, p 168 µm, with dummies). Drawn, see below
      - 201 µA
    * - cint
-     - 36 pF MIM, 12 pF segment held at vint by a follower while off
+     - 36 pF MIM, 12 pF segment on an lvt transmission gate of 241 Ω or less at the corners and 384 Ω at ss, 1.71 V, -40 °C (zero at 30 MHz or more), held at vint by a follower while off
      - 4.7 µA
    * - vset
-     - res_high_po ladder and T-switches for 0.75, 0.90 and 1.05 V
+     - res_high_po ladder of 18 units and T-switches for the taps at 7/18, 9/18 and 11/18 of vdda (0.70, 0.90 and 1.10 V at 1.8 V)
      - 3.6 µA
    * - vccs
      - Degenerated nfet_01v8_lvt input, kv bits on the degeneration, base current
      - 263 µA
    * - ring
-     - Three current-starved stages, 3-bit MIM band on each stage
+     - Three current-starved stages, the 3-bit band decoded into seven thermometer MIM units a stage (7.1 to 13.1 fF) for steps of about 13%
      - 376 µA
    * - obuf
-     - Phase receivers, synchronised glitch-free gate and bypass select with the oscillator side released on ref_clk, clk_out driver
-     - 338 µA
+     - Phase receivers, duty-cycle restorer on the fall of the oscillator clock, synchronised glitch-free gate and bypass select with the oscillator side released on ref_clk, clk_out driver
+     - 338 µA without the restorer, which adds 112 µA at 792 MHz
    * - dmc23
      - TSPC 2/3 cell, hvt PMOS on dynamic nodes
      - 81 µA for four cells
@@ -235,7 +235,8 @@ The currents are from the block benches at tt (vco bench at 808 MHz and divider 
 the schematic; the pump's 201 µA from the pump cell bench on the extracted pump, run
 lead.cell_tt; the other detector-side blocks from the pump bench before the pump was drawn).
 The obuf figure predates its oscillator path release, whose ten logic devices switch only while
-the oscillator path is unrequested, and was not measured again.
+the oscillator path is unrequested, and was not measured again. The duty-cycle restorer's
+112 µA was measured at tt and 792 MHz (run h_obuf/edge, schematic).
 
 Pump layout
 -----------

@@ -184,11 +184,12 @@ Review of the first whole loop
        ss_hot, three quarters of it from the resistor and MIM corners, so band 0 at 0.75 V
        stays above 600 MHz at ff_cold and the top band steps leave 1.67% of window overlap.
      - high
-     - Not answered yet in the product: three attempts are recorded in doc/failures.rst, the
-       third (a current-fed ring on a switched-capacitor reference) on scratch decks only.
+     - The spread is absorbed by the band rather than cancelled: the window widened to 7/18
+       to 11/18 of vdda and seven thermometer units a stage with near-equal steps (see M2 and
+       M3). The switched-capacitor ring current (attempt 3 in doc/failures.rst) was not needed.
        The 3-bit band is kept.
      - Exists: vco bench rows cal_low, cal_high, cal_overlap at both temperature ends of every
-       corner; model bench calibrating at every N (pending at ff_cold).
+       corner; model bench calibrating at every N.
    * - L2
      - The first loop's proportional path acted as about 0.62 of the plan's, which the review
        put down to about 0.9 pF on vctrl.
@@ -249,3 +250,54 @@ Review of the release candidate
      - Exists: ``make test`` prints each bench run's wall and CPU minutes, the total and the
        whole run's wall time (tools/bench_times.py, from the usage record that
        tools/timed.py writes into every run folder); the clean-clone CI run.
+   * - M2
+     - The calibration rows were read at 0.75 and 1.05 V while the controller counts at the
+       ladder's taps, which follow vdda, so at ff_cold band 0 counted at 0.79 V (698 MHz)
+       against the 662 MHz that cal_low showed.
+     - high
+     - The vco bench measures the taps through vset's own ladder at the corner (one operating
+       point) and reads every band there. The model's oscillator table and the loop bench's
+       codes use the same measured taps.
+     - Exists: vco bench rows cal_low, cal_high and cal_overlap at both temperature ends of
+       every corner; the model bench's calibration at every N.
+   * - M3
+     - 600 MHz could not be calibrated at ff_cold or at ff, 1.71 V, 125 °C with low passives,
+       because the binary band set spanned 1.30 against the 1.33 needed, with steps of 9.5% at
+       the bottom and 16% at the top.
+     - high
+     - The ladder has 18 units and taps at 7/18, 9/18 and 11/18 of vdda. The band code is
+       decoded inside the ring into seven thermometer MIM units a stage (7.1 to 13.1 fF) on a
+       31.5 fF fixed load, for steps of 12.6 to 14.5%. Band 0 at the low tap runs at
+       559.7 MHz or less and band 7 at the high tap at 869 MHz or more at ss.
+     - Exists: rows cal_low, cal_overlap and ramp_lock_losses at every corner; make crossings
+       for the four crossing corners (doc/crossings.rst).
+   * - M4
+     - A wider window widens the trim's count span by 4/3 while TRIM_TARGET stayed 614, which
+       would have dropped the loop gain to 0.70 of design at ss_hot. At ff_cold the trim sits
+       at its floor, icp 0.
+     - medium
+     - TRIM_TARGET is 819, 614 scaled by the span. At ff_cold the floor code leaves the loop at
+       1.39 to 1.82 MHz with cint_sel = 0 and 1.30 to 1.73 MHz with cint_sel = 1 over
+       N = 12 to 16, inside the bandwidth rows, so the pump keeps its codes.
+     - Exists: model bench rows bandwidth_low, bandwidth_high and phase_margin at every N and
+       both cint_sel values; the kvco row's range in signoff/pll.toml follows the new span.
+   * - M6
+     - The duty-restoring output buffer that the specification lists was not in the product,
+       because its settling moved clk_out's rising edge, which the oscillator runs counted.
+     - medium
+     - The restorer moves only the fall of co, the oscillator-side clock ahead of the gate: a
+       loop senses a replica of the gate's input stage driven by co, averages it over about
+       2 ns and sets the pull-up of an added stage. co's rise waits for a fixed delayed copy.
+       clk_out's rising edges move 0.014 ps and clk_vco's 0.002 ps while it settles, and the
+       loop bench counts clk_vco.
+     - Exists: duty bench (stretch row duty_cycle, 20 samples at tt); gate bench rows
+       gate_min_pulse and bypass at every corner; model_agreement in the loop bench.
+   * - M7
+     - The C_int segment's 10 kΩ switch put a zero at 1.3 MHz inside the loop, so cint_sel = 1
+       was not usable.
+     - medium
+     - The segment switch is an lvt transmission gate (12 and 48 µm) of 241 Ω or less at the
+       corners and 384 Ω at ss, 1.71 V, -40 °C, a zero at 30 MHz or more. Its junctions keep
+       the leakage row at 0.113 nA at ss_hot with either code.
+     - Exists: model bench rows with cint_sel at 0 and at 1 (the worse is the row's figure,
+       both printed); the spur bench's leakage with cint_sel at 0 and at 1.

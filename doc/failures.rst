@@ -34,6 +34,80 @@ Reference synchroniser with ref_clk stopped
    With ref_clk held low, the flip-flops of the bypass path kept their power-up state, which
    could hold the oscillator path closed. bypass = 0 now clears both reference-path masters.
 
+Calibration window against the oscillator spread, attempt 1
+   With capacitor-only bands, band 0 at vctrl = 0.75 V runs at 650 MHz (125 °C) to 662 MHz
+   (-40 °C) at ff_cold, above the 600 MHz that N = 12 needs inside the calibration window, and
+   adjacent windows overlap by 1.67% at ff_cold 125 °C and 2.92% at ss_hot 125 °C, because the
+   top band steps are 12 to 14.5%. At a fixed band and vctrl the oscillator runs 2.08 times as
+   fast at ff_cold as at ss_hot, and about three quarters of that spread comes from the
+   res_high_po and MIM corners, because the ring current is a voltage over a resistor and its
+   load is mostly MIM. Scaling the starving current with the band was tried and dropped (see
+   Band current units in the ring).
+
+Calibration window against the oscillator spread, attempt 2
+   The ring was fed on scratch decks with a current that tracks the MIM corner, as a
+   switched-capacitor reference would give. Band 7 then went as I^0.5, and at a fixed tracked
+   current ff, -40 °C against ss, 125 °C was still 1.69 in band 7 and 1.47 in band 0. The source
+   devices of the starved stages park near vdda between edges and dump their drain charge into
+   the output, so the edges follow transistor strength and a passive-tracking current cannot
+   cancel the spread.
+
+Calibration window against the oscillator spread, attempt 3
+   A current-fed ring (three inverters on one supply node fed by PMOS units, so f = I/(3·C·V)),
+   self-biased MIM-coupled receivers for obuf, a switched-capacitor ring reference with a
+   PMOS-input servo, and a vctrl share from a degenerated NMOS pair whose tails copy the
+   switched-capacitor current. On scratch decks (oscillator with bias, nocg clocked at 50 MHz,
+   vccs and ring) the spread of one band at one vctrl over tt and both temperature ends of
+   ss_hot and ff_cold fell from 1.49 to 1.19, where the rows need about 1.45 or less; clk_out
+   duty was 47.6 to 50.9%, and the ring current settles to 1% in 0.4 to 1.6 µs after pd falls.
+   It is not in the product yet: every oscillator run of the vco, model and loop benches would
+   need the clocked bias and its settling, and the pump's C_prop must be resized against the new
+   vccs input.
+
+Calibration window against the oscillator spread, attempt 4
+   The controller counted at the ladder's taps, 5/12 and 7/12 of vdda, while the vco bench read
+   0.75 and 1.05 V, so at ff_cold (1.89 V) band 0 counted at 0.79 V and ran at 698 MHz there,
+   not the 662 MHz that the bench showed. The vco bench now reads the taps through the ladder
+   at the corner, and the taps moved to 7/18 and 11/18 of vdda, which alone brought
+   cal_overlap to 5.8% and more and left cal_low at 651.5 MHz at ff_cold (runs sim_vco_ffc and
+   sim_vco_ssh, old ring). The band is now seven thermometer units a stage for steps of 12.6 to
+   14.5%, with band 0 about 14% slower, and every calibration row is met at every corner and
+   crossing (runs h_ring/vco_tt2, vco_ssh, vco_ffc, x_ffhl, x_ssc, x_ffph and x_sspl,
+   schematic). The switched-capacitor ring current of attempt 3 was not needed.
+
+Band units on the binary band's fixed load
+   Seven thermometer units (63.8 fF a stage) on the unchanged 34.4 fF fixed capacitor brought
+   band 0 at the low tap to 576.8 MHz at ff_cold, -40 °C, but band 7 at the high tap fell from
+   854.5 to 826.7 MHz at ss_hot, -40 °C (scratch run h_ring/scratch/c1, schematic). The
+   switches of the switched-out units, 9.7 µm a stage instead of 7 µm, hang their drain
+   junctions on the stage through their units and load band 7. The fixed capacitor is now
+   31.5 fF, which gives 869 MHz (run h_ring/vco_ssh).
+
+Band units sized on the fixed load alone
+   Units in a geometric series on a 40 fF base with a ratio of 1.16 gave band steps from 15.8%
+   at band 0 down to 11.3% at band 6 at ff_cold, -40 °C, and from 15.9% to 12.6% at ss_hot,
+   125 °C (scratch run h_ring/scratch/c3, schematic). The stage does not slow in proportion to
+   its capacitance, because its devices, the receivers and the switched-out units add to the
+   fixed load. A fit gave f proportional to (Cb + Cin)^-1.25 with Cb about 65 fF, and the units
+   are now a series on 65 fF with a ratio of 1.109, giving steps of 12.6 to 14.5% at tt, ss_hot
+   and ff_cold (runs h_ring/vco_tt2, vco_ssh and vco_ffc).
+
+Loop filter
+-----------
+
+C_int segment switch sized at ss_hot alone
+   A regular transmission gate sized for 371 Ω at ss_hot (24/48 µm) rose to 12 kΩ near
+   vint = 0.95 V at ss, 1.71 V, -40 °C, because both thresholds rise in the cold and neither
+   half conducts near mid-rail. Both halves are now low-threshold (nfet_01v8_lvt 12 µm,
+   pfet_01v8_lvt 48 µm at L = 0.35 µm), at most 241 Ω at ss_hot and 384 Ω at ss -40 °C, so the
+   zero with the 12 pF segment lies at 30 MHz or above (scratch runs h_cint/cell, schematic).
+
+C_int segment leakage from the nmos junction
+   At ss_hot the 12 µm nmos of the segment switch leaks 40 pA from its n+ junction, the same on
+   lvt and regular devices, while 48 µm of pfet_01v8_lvt leaks 3.7 pA (regular pfet 10.6 pA).
+   The nmos is kept at 12 µm with its inner strips on vint, and the spur bench now measures
+   the leakage with cint_sel at 0 and at 1 (0.113 nA at ss_hot, run h_cint/spur_ssh).
+
 Output buffer
 -------------
 
@@ -71,9 +145,48 @@ Duty cycle under mismatch
    earlier versions of the restorer had failed on their own: one control voltage on a PMOS and
    an NMOS limiter left co outside a 0.3 V window, comparing co and cob directly held the loop
    at 26%, comparing the averages of co and cob left a 1% offset, and a regular-threshold
-   control device settled too slowly for one sample in 20. The stretch row duty_cycle is
-   judged on the receivers alone, and the restorer stands in ``signoff/pending``
-   (duty_restorer) until the oscillator runs read a clock that it does not move.
+   control device settled too slowly for one sample in 20. The restorer came back in the form
+   of the next notes, acting on the fall of clk_out alone, and the loop bench counts clk_vco.
+
+Restorer on the fall of co
+   The first restorer of this form starved the pull-down of co from the loop and slowed the rise
+   of co with a weak pull-up, so that 50% lay inside its range. The pull-down's crowbar current
+   then set part of the rise, which moved clk_out's rising edge by 2.4 ps over the control range
+   (run h_obuf/olp1). With the loop's device between cx and the pull-up, its channel charge
+   loaded the fall of cx and moved the rise by 4.4 ps (run h_obuf/prC). The rise of co now waits
+   for a delayed copy of ce through a series pair, the loop's device sits behind a PMOS that is
+   off before cx falls, a keeper on co recharges cx before every rise, and a buffer keeps cx off
+   q0. The rising edges of clk_out move 0.014 ps while the falling edges settle by 18 ps, and
+   clk_vco moves 0.002 ps over 300 ns (runs h_obuf/edge A and B, schematic).
+
+Average of a logic node
+   Through 10 kΩ the replica's unequal pull-up and pull-down resistances weighted the average by
+   several points, and the input pair saw a ripple of about 0.5 V, so clk_out's duty changed by
+   1.5 points between a 1 ns and a 2 ns average (runs h_obuf/mcx and h_obuf/mcy). The average is
+   now taken through 59 kΩ against the pair's gate, and the reference sits near vdda/2, where
+   the ripple is nearly symmetric.
+
+Restorer offset
+   With a 2 µm² input pair and a 2 µm² mirror the loop's offset had a sigma of 9 mV, and 20
+   samples spread over 48.55 to 51.35% (run h_obuf/mcp1). Pair and mirror of 8 µm² each bring
+   the offset to 3.4 mV (run h_obuf/ota) and the samples to 49.13 to 50.64% (run
+   h_obuf/so_duty2).
+
+Restorer start
+   From an operating point where the ring stands, the loop started at an end stop and took 40 to
+   50 ns. The gate bench's sweep starts with co low, so clk_out ran at 66 to 77% duty at the
+   first enable, and gate_min_pulse read 0.376 ns at tt and 0.241 ns at ss_hot (runs
+   h_obuf/so_gate_tt and h_obuf/so_gate_ss_hot). A window detector on a slow average of cr now
+   holds vdcc at the mirror's diode voltage and dcc_a near dcc_b while the ring stands, with co
+   at either level. The row reads 0.594 ns at tt, 0.602 ns at ss_hot and 0.608 ns at ff_cold
+   (runs h_obuf/so_gate2_*).
+
+Duty bench time steps
+   At 50 steps a cycle the simulator's timing error on cr and clk_out drifts as the edges slide
+   along the time steps, and the loop turns it into duty. One sample in 20 moved 0.41 points
+   between the windows after a 60 ns settle (run h_obuf/mcf1), where 2 ps steps show it settled
+   (run h_obuf/fine10), and with the loop held the same steps give a steady duty (run
+   h_obuf/finef10). The duty bench now settles for 50 ns at 70 steps a cycle.
 
 Divider
 -------
@@ -679,47 +792,8 @@ Divider counted from its second period
    third rise again, as before, and every case counts N at ff_cold (run lead.div_ff), at about
    3 CPU-minutes a run instead of 2.
 
-Rows not met yet
-----------------
-
-Each row below stays in ``signoff/pending`` with its best figure. An attempt is a design change
-that was simulated against the row.
-
-cal_low and cal_overlap, attempt 1
-   With capacitor-only bands, band 0 at vctrl = 0.75 V runs at 650 MHz (125 °C) to 662 MHz
-   (-40 °C) at ff_cold, above the 600 MHz that N = 12 needs inside the calibration window, and
-   adjacent windows overlap by 1.67% at ff_cold 125 °C and 2.92% at ss_hot 125 °C, because the
-   top band steps are 12 to 14.5%. At a fixed band and vctrl the oscillator runs 2.08 times as
-   fast at ff_cold as at ss_hot, and about three quarters of that spread comes from the
-   res_high_po and MIM corners, because the ring current is a voltage over a resistor and its
-   load is mostly MIM. Scaling the starving current with the band was tried and dropped (see
-   Band current units in the ring).
-
-cal_low and cal_overlap, attempt 2
-   The ring was fed on scratch decks with a current that tracks the MIM corner, as a
-   switched-capacitor reference would give. Band 7 then went as I^0.5, and at a fixed tracked
-   current ff, -40 °C against ss, 125 °C was still 1.69 in band 7 and 1.47 in band 0. The source
-   devices of the starved stages park near vdda between edges and dump their drain charge into
-   the output, so the edges follow transistor strength and a passive-tracking current cannot
-   cancel the spread.
-
-cal_low and cal_overlap, attempt 3
-   A current-fed ring (three inverters on one supply node fed by PMOS units, so f = I/(3·C·V)),
-   self-biased MIM-coupled receivers for obuf, a switched-capacitor ring reference with a
-   PMOS-input servo, and a vctrl share from a degenerated NMOS pair whose tails copy the
-   switched-capacitor current. On scratch decks (oscillator with bias, nocg clocked at 50 MHz,
-   vccs and ring) the spread of one band at one vctrl over tt and both temperature ends of
-   ss_hot and ff_cold fell from 1.49 to 1.19, where the rows need about 1.45 or less; clk_out
-   duty was 47.6 to 50.9%, and the ring current settles to 1% in 0.4 to 1.6 µs after pd falls.
-   It is not in the product yet: every oscillator run of the vco, model and loop benches would
-   need the clocked bias and its settling, and the pump's C_prop must be resized against the new
-   vccs input. The rows keep attempt 1's figures.
-
-ramp_lock_losses
-   Six lock losses at ff_cold are the cal_low miss seen by the model: at N = 12 and 13 band 0
-   counts 596 and 550 over 512 cycles at 0.75 V, above the target of 512, so calibration sets
-   cal_fail in each of those ramps. tt and ss_hot lose no lock (runs lead.model_tt and
-   lead.model_ss_hot). The row follows the oscillator attempts above.
+Loop agreement rows
+-------------------
 
 model_agreement and loop_gain_agreement at ff_cold
    Both rows missed at ff_cold on earlier versions of the loop bench (step 22.6 to 27.7%, gain

@@ -44,23 +44,23 @@ CTRL.enable is set at reset, so the sequence starts by itself. Times are in refe
    * - 2
      - precharge
      - 256
-     - vset drives vctrl and vint to 0.90 V
+     - vset drives vctrl and vint to the middle tap (half of vdda, 0.90 V at 1.8 V)
    * - 3, 4
      - band settle, band count
      - 32 + 512 a band
-     - bands are tried from 0 upward at 0.90 V, and fb_clk edges are counted against 512
+     - bands are tried from 0 upward at the middle tap, and fb_clk edges are counted against 512
    * - 5, 6
      - low settle, low count
      - 256 + 512
-     - the chosen band at vctrl = 0.75 V
+     - the chosen band at the low tap, vctrl = 7/18 of vdda (0.70 V at 1.8 V)
    * - 7, 8
      - high settle, high count
      - 256 + 512
-     - the chosen band at vctrl = 1.05 V
+     - the chosen band at the high tap, vctrl = 11/18 of vdda (1.10 V at 1.8 V)
    * - 9
      - hold
      - 256
-     - back to 0.90 V, and icp is trimmed from the two counts
+     - back to the middle tap, and icp is trimmed from the two counts
    * - 10
      - close
      - 1
@@ -80,11 +80,11 @@ CTRL.enable is set at reset, so the sequence starts by itself. Times are in refe
    * - 14
      - cal_fail
      - until a restart
-     - the target lies outside the chosen band's 0.75 to 1.05 V window, and the output stays gated
+     - the target lies outside the chosen band's window between the low and high taps, and the output stays gated
 
-The search stops at the first band whose count at 0.90 V reaches the target, and steps back one
+The search stops at the first band whose count at the middle tap reaches the target, and steps back one
 band when the band below is nearer. The trim picks the largest icp with
-(2·icp + 7)·(count_high − count_low) ≤ 2·614, which holds I_CP·K_VCO/N near its design value.
+(2·icp + 7)·(count_high − count_low) ≤ 2·819, which holds I_CP·K_VCO/N near its design value.
 With the model's typical parameters, reset to lock takes about
 2305 + 544·(bands tried) + 64·(lock windows) reference cycles, which is 4005 cycles (80 µs) at
 N = 12 and 5573 cycles (111 µs) at N = 16 (logic bench, model defaults). Allow 150 µs in your

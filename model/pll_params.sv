@@ -37,9 +37,9 @@ package pll_params;
   real vint_start = 0.0;
 
   // Ladder taps as fractions of vdda, and the resistance seen from vctrl and vint together
-  real tap_low = 5.0 / 12.0;
-  real tap_mid = 6.0 / 12.0;
-  real tap_high = 7.0 / 12.0;
+  real tap_low = 7.0 / 18.0;
+  real tap_mid = 9.0 / 18.0;
+  real tap_high = 11.0 / 18.0;
   real r_vset = 2.5e3;
 
   // Oscillator frequency at kv = 2 on a grid of temperature, band and vctrl, and the ratio

@@ -10,7 +10,7 @@ module vset_model (
 );
   import pll_params::*;
 
-  // Taps 5/12, 6/12 and 7/12 of the supply; 00 and 11 both pick the middle one
+  // Taps 7/18, 9/18 and 11/18 of the supply; 00 and 11 both pick the middle one
   always @(pre_en or pre_sel or vdda or vssa or loaded) begin
     real fraction;
     case (pre_sel)

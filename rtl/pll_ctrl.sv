@@ -6,7 +6,7 @@ module pll_ctrl #(
     parameter int SETTLE_CYCLES    = 32,
     parameter int COUNT_CYCLES     = 512,
     parameter int LOCK_WINDOW      = 64,
-    parameter int TRIM_TARGET      = 614
+    parameter int TRIM_TARGET      = 819
 ) (
     input  logic        ref_clk,
     input  logic        rst_n,

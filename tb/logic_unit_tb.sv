@@ -5,7 +5,7 @@ module logic_unit_tb;
 
     localparam real REF_PERIOD    = 20.0;
     localparam int  TARGET        = 512;
-    localparam int  TRIM_TARGET   = 614;
+    localparam int  TRIM_TARGET   = 819;
     localparam int  LOCK_TIMEOUT  = 20000;
     localparam int  CYCLE_LIMIT   = 400000;
     localparam int  STATE_OFF     = 1;
@@ -96,8 +96,8 @@ module logic_unit_tb;
 
     function automatic real vctrl_level();
         if (!pre_en)             return 0.90;
-        if (pre_sel == 2'b01)    return 0.75;
-        if (pre_sel == 2'b10)    return 1.05;
+        if (pre_sel == 2'b01)    return 0.70;
+        if (pre_sel == 2'b10)    return 1.10;
         return 0.90;
     endfunction
 
@@ -291,11 +291,11 @@ module logic_unit_tb;
                   $sformatf("%s: band %0d, nearest is %0d", name, band, chosen));
         check(count_low <= TARGET && TARGET <= count_high,
               $sformatf("%s: target outside counts %0d and %0d", name, count_low, count_high));
-        check(magnitude(count_low - expected_count(int'(band), 0.75, divide)) < 2.0
-              && magnitude(count_high - expected_count(int'(band), 1.05, divide)) < 2.0,
+        check(magnitude(count_low - expected_count(int'(band), 0.70, divide)) < 2.0
+              && magnitude(count_high - expected_count(int'(band), 1.10, divide)) < 2.0,
               $sformatf("%s: counts %0d and %0d, bench expects %.1f and %.1f", name, count_low,
-                        count_high, expected_count(int'(band), 0.75, divide),
-                        expected_count(int'(band), 1.05, divide)));
+                        count_high, expected_count(int'(band), 0.70, divide),
+                        expected_count(int'(band), 1.10, divide)));
         if (icp_wanted >= 0)
             check(int'(icp) == icp_wanted, $sformatf("%s: icp %0d, override %0d", name, icp, icp_wanted));
         else

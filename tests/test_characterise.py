@@ -345,11 +345,11 @@ def test_estimator_uses_neighbours():
     results = {(3, 0.9, 2, None): 700e6, (3, 1.05, 2, None): 760e6}
     estimate = ch.estimator(results, threading.Lock())
     assert estimate(3, 1.2, 2, None) == pytest.approx(820e6)
-    assert estimate(4, 0.9, 2, None) == pytest.approx(700e6 * 1.09)
-    assert estimate(6, 0.6, 2, None) == pytest.approx(700e6 * 1.09 ** 3 * (1 - 0.3 * ch.RELATIVE_GAIN))
+    assert estimate(4, 0.9, 2, None) == pytest.approx(700e6 * ch.BAND_STEP)
+    assert estimate(6, 0.6, 2, None) == pytest.approx(700e6 * ch.BAND_STEP ** 3 * (1 - 0.3 * ch.RELATIVE_GAIN))
     results[(4, 0.9, 2, None)] = 760e6
     results[(4, 0.6, 2, None)] = 570e6
-    assert estimate(6, 0.6, 2, None) == pytest.approx(760e6 * 1.09 ** 2 * 0.75)
+    assert estimate(6, 0.6, 2, None) == pytest.approx(760e6 * ch.BAND_STEP ** 2 * 0.75)
     assert estimate(6, 0.6, 2, 125.0) is None
     results[(6, 0.6, 2, None)] = 800e6
     assert estimate(6, 0.6, 2, 125.0) == 800e6

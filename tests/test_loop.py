@@ -119,8 +119,9 @@ def test_settle_codes_drop_the_band():
 
 def table(frequencies_at):
     """A one-temperature oscillator table as the characterisation writes it."""
-    points = (0.6, 0.75, 0.9, 1.05, 1.2)
-    params = {"vco_temps": 1, "vco_points": len(points)}
+    points = (0.6, 0.7, 0.9, 1.1, 1.2)
+    params = {"vco_temps": 1, "vco_points": len(points), "vdda": 1.8, "tap_low": 7 / 18, "tap_mid": 9 / 18,
+              "tap_high": 11 / 18}
     for index, vctrl in enumerate(points):
         params[f"vco_vctrl[{index}]"] = vctrl
         for band in range(8):
@@ -139,7 +140,7 @@ def test_codes_from_table_follow_the_controller():
     assert chosen["band"] == loop.search_band(counts, rules["COUNT_CYCLES"])
     assert frequency(chosen["band"], chosen["preset"]) == pytest.approx(loop.TARGET, rel=1e-9)
     assert chosen["gain"] == pytest.approx(0.6 * 560e6 * 1.12 ** chosen["band"], rel=1e-6)
-    low, high = (loop.count_of(frequency(chosen["band"], vctrl), rules["COUNT_CYCLES"]) for vctrl in loop.WINDOW)
+    low, high = (loop.count_of(frequency(chosen["band"], vctrl), rules["COUNT_CYCLES"]) for vctrl in (0.7, 1.1))
     assert chosen["icp"] == loop.trimmed_icp(low, high, rules["TRIM_TARGET"])
 
 

@@ -202,6 +202,91 @@ def test_loop_figures_bad_input_fails(change):
         loopmodel.loop_figures(**args)
 
 
+def test_segment_adds_its_lead_lag_to_the_integral_path():
+    # C_f in parallel with r + C_s: Z = (1 + s r C_s) / (s (C_f + C_s) (1 + s r C_f C_s / (C_f + C_s)))
+    i_cp, kvco, divide, c_prop, c_par, c_int, t_hold = 20e-6, 400e6, 14, 1.0e-12, 0.5e-12, 48e-12, 18.1e-9
+    c_seg, r_seg = 12e-12, 10e3
+    c_fixed = c_int - c_seg + c_par
+    for frequency in (0.3e6, 1.3e6, 5e6):
+        s = 2j * math.pi * frequency
+        plain = loopmodel.open_loop(frequency, i_cp, kvco, divide, c_prop, c_par, c_int, t_hold)
+        split = loopmodel.open_loop(frequency, i_cp, kvco, divide, c_prop, c_par, c_int, t_hold, c_seg, r_seg)
+        expected = ((1 + s * r_seg * c_seg)
+                    / (s * (c_fixed + c_seg) * (1 + s * r_seg * c_fixed * c_seg / (c_fixed + c_seg))))
+        difference = (split - plain) * s * divide / (i_cp * kvco)
+        assert difference == pytest.approx(expected - 1 / (s * (c_int + c_par)), rel=1e-9)
+
+
+def test_segment_resistance_limits():
+    args = (20e-6, 400e6, 14, 1.0e-12, 0.5e-12, 48e-12, 18.1e-9)
+    whole = loopmodel.loop_figures(*args)
+    assert loopmodel.loop_figures(*args, 12e-12, 0.0) == whole
+    # Behind a very large resistance the segment drops out of the integral path; R_eq still
+    # counts the whole C_int and differs by 0.4%
+    open_segment = loopmodel.loop_figures(*args, 12e-12, 1e12)
+    without = loopmodel.loop_figures(*args[:5], 36e-12, args[6])
+    assert open_segment["bandwidth_hz"] == pytest.approx(without["bandwidth_hz"], rel=0.01)
+    assert open_segment["phase_margin_deg"] == pytest.approx(without["phase_margin_deg"], abs=0.5)
+    # A 250 ohm switch leaves the loop as it is, a 10 kohm one moves the bandwidth
+    small = loopmodel.loop_figures(*args, 12e-12, 250.0)
+    assert small["bandwidth_hz"] == pytest.approx(whole["bandwidth_hz"], rel=2e-3)
+    assert small["phase_margin_deg"] == pytest.approx(whole["phase_margin_deg"], abs=0.1)
+    assert loopmodel.loop_figures(*args, 12e-12, 10e3)["bandwidth_hz"] > 1.03 * whole["bandwidth_hz"]
+
+
+@pytest.mark.parametrize("change", [{"c_seg": -1e-12}, {"c_seg": 48e-12}, {"r_seg": -1.0}, {"r_seg": math.nan}])
+def test_loop_figures_bad_segment_fails(change):
+    args = {"i_cp": 20e-6, "kvco": 400e6, "divide": 14, "c_prop": 1.0e-12, "c_par": 0.5e-12,
+            "c_int": 48e-12, "t_hold": 18.1e-9, "c_seg": 12e-12, "r_seg": 250.0}
+    args.update(change)
+    with pytest.raises(loopmodel.LoopError):
+        loopmodel.loop_figures(**args)
+
+
+def test_trimmed_loop_at_both_cint_sel_codes():
+    params = target_params()
+    tuning = loopmodel.Tuning(params)
+    vctrl = tuning.vctrl_for(4, 14 * loopmodel.F_REF)
+    narrow = loopmodel.trimmed_loop(tuning, params, 14, 4, 3, vctrl)
+    wide = loopmodel.trimmed_loop(tuning, params, 14, 4, 3, vctrl, cint_sel=1, r_seg=0.0)
+    expected = loopmodel.loop_figures(narrow["i_cp"], narrow["kvco"], 14, 1.0e-12, 0.45e-12, 48e-12,
+                                      loopmodel.hold_time(params))
+    assert wide["bandwidth_hz"] == pytest.approx(expected["bandwidth_hz"], rel=1e-12)
+    assert wide["bandwidth_hz"] < narrow["bandwidth_hz"]
+    assert wide["phase_margin_deg"] > narrow["phase_margin_deg"]
+
+
+@pytest.mark.parametrize("case", ["no_resistance", "no_segment", "bad_code"])
+def test_trimmed_loop_missing_input_fails(case):
+    params = target_params()
+    tuning = loopmodel.Tuning(params)
+    vctrl = tuning.vctrl_for(4, 14 * loopmodel.F_REF)
+    options = {"cint_sel": 1, "r_seg": 250.0}
+    if case == "no_resistance":
+        options["r_seg"] = None
+    elif case == "no_segment":
+        del params["c_int_seg"]
+    else:
+        options["cint_sel"] = 2
+    with pytest.raises(loopmodel.LoopError):
+        loopmodel.trimmed_loop(tuning, params, 14, 4, 3, vctrl, **options)
+
+
+def test_loop_extremes_known_answer():
+    figures = [{"bandwidth_hz": 1.3e6, "phase_margin_deg": 61.0}, {"bandwidth_hz": 1.9e6, "phase_margin_deg": 57.5},
+               {"bandwidth_hz": 1.1e6, "phase_margin_deg": 66.0}]
+    assert loopmodel.loop_extremes(figures) == (1.1e6, 1.9e6, 57.5)
+    assert loopmodel.loop_extremes(iter(figures[:1])) == (1.3e6, 1.3e6, 61.0)
+
+
+@pytest.mark.parametrize("figures", [[], [{"bandwidth_hz": 1.3e6}], [{"bandwidth_hz": "wide", "phase_margin_deg": 60}],
+                                     [{"bandwidth_hz": math.nan, "phase_margin_deg": 60.0}],
+                                     [{"bandwidth_hz": -1e6, "phase_margin_deg": 60.0}]])
+def test_loop_extremes_garbled_input_fails(figures):
+    with pytest.raises(loopmodel.LoopError):
+        loopmodel.loop_extremes(figures)
+
+
 def test_hold_time():
     assert loopmodel.hold_time({"t_ref_pfd": 2.0e-9, "t_rst_rise": 0.1e-9}) == pytest.approx(18.1e-9)
 
@@ -282,6 +367,17 @@ def test_target_window_brackets_the_trim_and_moves_with_the_current():
     stronger, centre_stronger = loopmodel.target_window(tuning, params, range(12, 17), range(200, 2001, 10),
                                                         (1e6, 2e6), 50)
     assert centre_stronger == pytest.approx(centre / 1.3, rel=0.1)
+
+
+def test_target_window_with_the_segment_is_inside_the_window_without():
+    params = target_params()
+    tuning = loopmodel.Tuning(params)
+    alone, _ = loopmodel.target_window(tuning, params, range(12, 17), range(200, 2001, 10), (1e6, 2e6), 50)
+    both, _ = loopmodel.target_window(tuning, params, range(12, 17), range(200, 2001, 10), (1e6, 2e6), 50,
+                                      r_seg=250.0)
+    assert both and set(both) <= set(alone)
+    # The wider C_int lowers every bandwidth, so the lowest targets drop out
+    assert both[0] > alone[0]
 
 
 def test_target_window_leaves_out_a_failed_calibration():

@@ -102,41 +102,41 @@ def sequencer():
 
 
 def test_trim_rule_reaches_the_nearest_code_inside_the_span_range():
-    target = 614
+    target = 819
     low, high = ripple.trim_span_range(target)
-    for span in range(20, 260):
+    for span in range(30, 340):
         code = loop.trimmed_icp(0, span, target)
         errors = {trial: abs((4 + trial) * span - target) for trial in range(-2, 11)}
         nearest = min(errors, key=errors.get)
         if low < span <= high:
-            assert code == nearest, span
+            assert errors[code] == errors[nearest], span
         else:
             assert nearest not in range(8), span
             assert code in (0, 7), span
 
 
 def test_trim_span_range_ends_where_the_code_is_pinned():
-    low, high = ripple.trim_span_range(614)
-    assert low == pytest.approx(1228 / 23)
-    assert high == pytest.approx(1228 / 7)
+    low, high = ripple.trim_span_range(819)
+    assert low == pytest.approx(1638 / 23)
+    assert high == pytest.approx(1638 / 7)
     # just inside, the nearest code is inside 0 to 7; just outside it is beyond
-    assert abs(11 * (low + 0.01) - 614) < abs(12 * (low + 0.01) - 614)
-    assert abs(11 * (low - 0.01) - 614) > abs(12 * (low - 0.01) - 614)
-    assert abs(4 * (high - 0.01) - 614) < abs(3 * (high - 0.01) - 614)
-    assert abs(4 * (high + 0.01) - 614) > abs(3 * (high + 0.01) - 614)
+    assert abs(11 * (low + 0.01) - 819) < abs(12 * (low + 0.01) - 819)
+    assert abs(11 * (low - 0.01) - 819) > abs(12 * (low - 0.01) - 819)
+    assert abs(4 * (high - 0.01) - 819) < abs(3 * (high - 0.01) - 819)
+    assert abs(4 * (high + 0.01) - 819) > abs(3 * (high + 0.01) - 819)
 
 
 def test_gain_range_at_n16():
     parameters = sequencer()
-    low, high = ripple.gain_range(parameters["TRIM_TARGET"], parameters["COUNT_CYCLES"], (0.75, 1.05), 16, F_REF)
+    low, high = ripple.gain_range(parameters["TRIM_TARGET"], parameters["COUNT_CYCLES"], (0.7, 1.1), 16, F_REF)
     assert low / 1e6 == pytest.approx(278.1, abs=0.1)
-    assert high / 1e6 == pytest.approx(913.7, abs=0.1)
+    assert high / 1e6 == pytest.approx(914.1, abs=0.1)
 
 
 def test_kvco_row_matches_the_sequencer():
     # the row's bounds are the gain range rounded inward to whole MHz/V
     parameters = sequencer()
-    low, high = ripple.gain_range(parameters["TRIM_TARGET"], parameters["COUNT_CYCLES"], (0.75, 1.05), 16, F_REF)
+    low, high = ripple.gain_range(parameters["TRIM_TARGET"], parameters["COUNT_CYCLES"], (0.7, 1.1), 16, F_REF)
     rows = tomllib.loads((ROOT / "signoff/pll.toml").read_text())["spec"]
     row = [spec for spec in rows if spec["name"] == "kvco"]
     assert len(row) == 1

@@ -17,16 +17,15 @@ BANDS = 8
 ICP_CODES = 8
 KV_DEFAULT = 2
 KV_BAND = 4
-VCTRL_POINTS = (0.6, 0.75, 0.9, 1.05, 1.2)
+# The oscillator table runs at the corner's own ladder taps (window_levels); these levels stand
+# for them where no taps are given
 WINDOW_POINTS = (0.75, 0.9, 1.05)
 RANGE_ENDS = (0.6, 1.2)
 SHAPE_BANDS = (0, 2, 5, BANDS - 1)
-END_POINTS = (0.6, 0.9, 1.2)
 END_BANDS = (0, BANDS - 1)
-KV_POINTS = (0.75, 1.05)
 MIDDLE = 0.9
 RELATIVE_GAIN = 0.57
-BAND_STEP = 1.09
+BAND_STEP = 1.14
 
 # Pump run: reference cycles of each part. From its operating point the bias takes about 150
 # cycles to bring the pump current within 0.1%, because its servo starts at a rail and ib_cp
@@ -59,6 +58,9 @@ TIMING_OFFSETS = (3.0e-9, 1.0e-9)
 
 AC_FREQUENCY = 1e5
 AC_LEVELS = (0.75, 0.9, 1.05)
+# The segment's switch is read at 10 MHz, where its resistance is a few tenths of the
+# segment's reactance and the real part clears the junctions' conductance
+SEGMENT_FREQUENCY = 1e7
 VSET_TEST_CURRENT = 1e-6
 
 CLOCK_BUFFER = """\
@@ -515,9 +517,11 @@ def capacitance_deck(env, levels=AC_LEVELS):
     control += [f"alter vctl dc={MIDDLE}", f"alter vint_src dc={MIDDLE}", "alter vctl ac=0", "alter vint_src ac=1"]
     for select in (0, 1):
         control += [f"alter vc_cint_sel dc={vdd if select else 0}",
-                    f"ac lin 1 {AC_FREQUENCY:g} {AC_FREQUENCY:g}",
-                    f"let int_total_{select} = -imag(i(vint_src))/{omega:.9e}",
-                    f"print int_total_{select}"]
+                    f"ac lin 3 {AC_FREQUENCY:g} {SEGMENT_FREQUENCY:g}", "let current = i(vint_src)",
+                    f"let int_total_{select} = -imag(current[0])/{omega:.9e}",
+                    f"let seg_re_{select} = real(current[2])", f"let seg_im_{select} = imag(current[2])",
+                    f"let seg_freq_{select} = real(frequency[2])",
+                    f"print int_total_{select} seg_re_{select} seg_im_{select} seg_freq_{select}"]
     return "\n".join(lines + control + [".endc", ".end"]) + "\n"
 
 
@@ -540,14 +544,39 @@ def capacitances(values, run="capacitance", levels=AC_LEVELS):
     return result, info
 
 
+def segment_resistance(values, run="capacitance"):
+    """Series resistance and capacitance of the C_int segment from the source currents at
+    SEGMENT_FREQUENCY with cint_sel at 0 and 1. The difference is the admittance of the segment
+    alone, 1/(R + 1/(j w C)), since vint_src's current is the negative of the admittance."""
+    real_0, imag_0, real_1, imag_1 = need(values, ["seg_re_0", "seg_im_0", "seg_re_1", "seg_im_1"], run)
+    for frequency in need(values, ["seg_freq_0", "seg_freq_1"], run):
+        if not abs(frequency / SEGMENT_FREQUENCY - 1) < 1e-6:
+            raise CharacterisationError(f"{run}: the segment was read at {frequency!r} Hz, not {SEGMENT_FREQUENCY:g}")
+    admittance = -complex(real_1 - real_0, imag_1 - imag_0)
+    if not (math.isfinite(admittance.real) and math.isfinite(admittance.imag) and admittance.imag > 0):
+        raise CharacterisationError(f"{run}: the segment's admittance {admittance!r} is not capacitive")
+    impedance = 1 / admittance
+    resistance = impedance.real
+    capacitance = -1 / (2 * math.pi * SEGMENT_FREQUENCY * impedance.imag)
+    if not resistance > 0:
+        raise CharacterisationError(f"{run}: the segment's series resistance {resistance!r} is not positive")
+    return resistance, capacitance
+
+
 def measure_capacitance(env, folder, levels=AC_LEVELS):
-    """C_prop, C_par, C_int and C_int_seg, and C_par at each level for information."""
+    """C_prop, C_par, C_int and C_int_seg, and C_par at each level and the segment's series
+    resistance and zero for information."""
     if MIDDLE not in levels:
         raise CharacterisationError(f"the capacitance levels {levels} leave out {MIDDLE} V")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     text = spicerun.run(capacitance_deck(env, levels), folder, "capacitance")
-    return capacitances(printed(text), levels=levels)
+    values = printed(text)
+    result, info = capacitances(values, levels=levels)
+    resistance, _ = segment_resistance(values)
+    info["r_int_seg_ohm"] = resistance
+    info["f_int_seg_zero_mhz"] = 1 / (2 * math.pi * resistance * result["c_int_seg"]) / 1e6
+    return result, info
 
 
 # Ladder taps
@@ -594,7 +623,19 @@ def measure_vset(env, folder):
 
 # Oscillator tables
 
-def oscillator_points(temps, corner_temp, kv_points=True):
+def window_levels(taps, vdd):
+    """The ladder's low, middle and high tap voltages, from their fractions of vdd, to 1 mV."""
+    levels = tuple(round(taps[f"tap_{name}"] * vdd, 3) for name in ("low", "mid", "high"))
+    if not RANGE_ENDS[0] < levels[0] < levels[1] < levels[2] < RANGE_ENDS[1]:
+        raise CharacterisationError(f"the ladder taps {levels} do not lie inside the range {RANGE_ENDS}")
+    return levels
+
+
+def vctrl_points(window=WINDOW_POINTS):
+    return (RANGE_ENDS[0], *window, RANGE_ENDS[1])
+
+
+def oscillator_points(temps, corner_temp, kv_points=True, window=WINDOW_POINTS):
     """Points to run, temperatures None for the corner's own, in the order of their stages.
 
     At the corner: every band over the calibration window, band by band from KV_BAND outward,
@@ -603,22 +644,24 @@ def oscillator_points(temps, corner_temp, kv_points=True):
     at one band. Each stage can then size its runs from the points of the stages before it.
     """
     order = sorted(range(BANDS), key=lambda band: (abs(band - KV_BAND), band))
-    levels = (MIDDLE,) + tuple(vctrl for vctrl in WINDOW_POINTS if vctrl != MIDDLE)
+    middle = window[1]
+    levels = (middle,) + tuple(vctrl for vctrl in window if vctrl != middle)
     points = [(band, vctrl, KV_DEFAULT, None) for band in order for vctrl in levels]
     points += [(band, vctrl, KV_DEFAULT, None) for band in SHAPE_BANDS for vctrl in RANGE_ENDS]
     for temp in other_temps(temps, corner_temp):
         for band in SHAPE_BANDS:
-            levels = END_POINTS if band in END_BANDS else (MIDDLE,)
+            levels = (RANGE_ENDS[0], middle, RANGE_ENDS[1]) if band in END_BANDS else (middle,)
             points += [(band, vctrl, KV_DEFAULT, temp) for vctrl in levels]
     if kv_points:
-        points += [(KV_BAND, vctrl, kv, None) for kv in range(4) if kv != KV_DEFAULT for vctrl in KV_POINTS]
+        points += [(KV_BAND, vctrl, kv, None) for kv in range(4) if kv != KV_DEFAULT
+                   for vctrl in (window[0], window[2])]
     return points
 
 
 STAGE_FOLDERS = ("window", "ends", "temperatures", "kv")
 
 
-def oscillator_stage(point):
+def oscillator_stage(point, window=WINDOW_POINTS):
     """0 for the corner's calibration window, 1 for its range ends, 2 for the other
     temperatures and 3 for the other kv codes."""
     band, vctrl, kv, temp = point
@@ -626,7 +669,7 @@ def oscillator_stage(point):
         return 3
     if temp is not None:
         return 2
-    return 0 if vctrl in WINDOW_POINTS else 1
+    return 0 if vctrl in window else 1
 
 
 def other_temps(temps, corner_temp):
@@ -635,7 +678,7 @@ def other_temps(temps, corner_temp):
     return found
 
 
-def estimator(results, lock):
+def estimator(results, lock, middle_level=MIDDLE):
     """First-run size of a point from the points already measured."""
 
     def estimate(band, vctrl, kv, temp):
@@ -671,22 +714,22 @@ def estimator(results, lock):
         # The band's middle from the nearest band there, shaped like the nearest band known at
         # both levels
         middles = [(abs(point[0] - band), point[0], value) for point, value in known.items()
-                   if point[1:] == (MIDDLE, kv, temp)]
+                   if point[1:] == (middle_level, kv, temp)]
         if not middles:
             return None
         _, other, value = min(middles)
         middle = value * BAND_STEP ** (band - other)
-        shapes = [(abs(point[0] - band), value / known[(point[0], MIDDLE, kv, temp)])
+        shapes = [(abs(point[0] - band), value / known[(point[0], middle_level, kv, temp)])
                   for point, value in known.items()
-                  if point[1:] == (vctrl, kv, temp) and (point[0], MIDDLE, kv, temp) in known]
+                  if point[1:] == (vctrl, kv, temp) and (point[0], middle_level, kv, temp) in known]
         if shapes:
             return middle * min(shapes)[1]
-        return middle * (1 + RELATIVE_GAIN * (vctrl - MIDDLE))
+        return middle * (1 + RELATIVE_GAIN * (vctrl - middle_level))
 
     return estimate
 
 
-def measure_oscillator(env, folder, points, workers, progress):
+def measure_oscillator(env, folder, points, workers, progress, window=WINDOW_POINTS):
     """Frequency of each point, {point: Hz}. The first point runs alone, sized for any band,
     and sizes the others; then each stage runs, where the points of one band, kv and
     temperature share an ngspice process. The range ends come after the window, so that they
@@ -701,10 +744,10 @@ def measure_oscillator(env, folder, points, workers, progress):
         progress(f"oscillator band {point[0]} vctrl {point[1]:.2f} kv {point[2]} "
                  f"temp {'corner' if point[3] is None else f'{point[3]:g}'}: {result['frequency'] / 1e6:.1f} MHz")
 
-    estimate = estimator(results, lock)
+    estimate = estimator(results, lock, window[1])
     oscillator.run_points(env, points[:1], 1, folder, estimate, report)
-    for stage in sorted({oscillator_stage(point) for point in points[1:]}):
-        batch = [point for point in points[1:] if oscillator_stage(point) == stage]
+    for stage in sorted({oscillator_stage(point, window) for point in points[1:]}):
+        batch = [point for point in points[1:] if oscillator_stage(point, window) == stage]
         oscillator.run_points(env, batch, workers, Path(folder) / STAGE_FOLDERS[stage], estimate, report)
     missing = [point for point in points if point not in results]
     if missing:
@@ -712,24 +755,27 @@ def measure_oscillator(env, folder, points, workers, progress):
     return results
 
 
-def temperature_ratio(frequencies, temp, band, vctrl):
+def temperature_ratio(frequencies, temp, band, vctrl, window=WINDOW_POINTS):
     """Frequency at temp over that at the corner, for any band and vctrl.
 
-    The ratio at 0.90 V is measured on SHAPE_BANDS and interpolated between them by the
-    logarithm of the corner frequency at 0.90 V. Its change along vctrl is measured on the
-    end bands, interpolated between them by band number, and taken linearly along vctrl.
+    The ratio at the middle tap is measured on SHAPE_BANDS and interpolated between them by the
+    logarithm of the corner frequency there. Its change along vctrl is measured on the end
+    bands, interpolated between them by band number, and taken linearly along vctrl.
     """
-    def corner(band_number):
-        return frequencies[(band_number, MIDDLE, KV_DEFAULT, None)]
+    middle_level = window[1]
+    end_points = (RANGE_ENDS[0], middle_level, RANGE_ENDS[1])
 
-    ratios = [frequencies[(shape, MIDDLE, KV_DEFAULT, temp)] / corner(shape) for shape in SHAPE_BANDS]
+    def corner(band_number):
+        return frequencies[(band_number, middle_level, KV_DEFAULT, None)]
+
+    ratios = [frequencies[(shape, middle_level, KV_DEFAULT, temp)] / corner(shape) for shape in SHAPE_BANDS]
     middle = float(np.interp(math.log(corner(band)), [math.log(corner(shape)) for shape in SHAPE_BANDS], ratios))
     shapes = []
     for end in END_BANDS:
-        levels = np.array(END_POINTS)
+        levels = np.array(end_points)
         values = np.array([frequencies[(end, level, KV_DEFAULT, temp)] / frequencies[(end, level, KV_DEFAULT, None)]
-                           for level in END_POINTS])
-        values /= values[list(END_POINTS).index(MIDDLE)]
+                           for level in end_points])
+        values /= values[1]
         slope_low = (values[1] - values[0]) / (levels[1] - levels[0])
         slope_high = (values[2] - values[1]) / (levels[2] - levels[1])
         if vctrl <= levels[1]:
@@ -740,40 +786,42 @@ def temperature_ratio(frequencies, temp, band, vctrl):
     return middle * (shapes[0] + weight * (shapes[1] - shapes[0]))
 
 
-def corner_frequency(frequencies, band, vctrl):
+def corner_frequency(frequencies, band, vctrl, middle_level=MIDDLE):
     """Frequency at the corner temperature. Bands outside SHAPE_BANDS take their ratio to
-    0.90 V at the ends of the range from the shape bands, interpolated by the logarithm of
-    the frequency at 0.90 V."""
+    the middle tap at the ends of the range from the shape bands, interpolated by the logarithm
+    of the frequency at the middle tap."""
     if (band, vctrl, KV_DEFAULT, None) in frequencies:
         return frequencies[(band, vctrl, KV_DEFAULT, None)]
-    middles = [math.log(frequencies[(shape, MIDDLE, KV_DEFAULT, None)]) for shape in SHAPE_BANDS]
-    ratios = [frequencies[(shape, vctrl, KV_DEFAULT, None)] / frequencies[(shape, MIDDLE, KV_DEFAULT, None)]
+    middles = [math.log(frequencies[(shape, middle_level, KV_DEFAULT, None)]) for shape in SHAPE_BANDS]
+    ratios = [frequencies[(shape, vctrl, KV_DEFAULT, None)] / frequencies[(shape, middle_level, KV_DEFAULT, None)]
               for shape in SHAPE_BANDS]
-    middle = frequencies[(band, MIDDLE, KV_DEFAULT, None)]
+    middle = frequencies[(band, middle_level, KV_DEFAULT, None)]
     return middle * float(np.interp(math.log(middle), middles, ratios))
 
 
-def oscillator_tables(frequencies, temps, corner_temp, kv_points=True):
+def oscillator_tables(frequencies, temps, corner_temp, kv_points=True, window=WINDOW_POINTS):
     """vco_* and kv_* parameters from the measured frequencies. Without kv_points, only the
     default kv code's ratio is written, and kv_codes tells the model so."""
     others = other_temps(temps, corner_temp)
     table_temps = sorted(others + [corner_temp])
-    params = {"vco_scale": 1.0, "vco_temps": len(table_temps), "vco_points": len(VCTRL_POINTS)}
+    points = vctrl_points(window)
+    kv_levels = (window[0], window[2])
+    params = {"vco_scale": 1.0, "vco_temps": len(table_temps), "vco_points": len(points)}
     for index, temp in enumerate(table_temps):
         params[f"vco_temp[{index}]"] = temp
-    for index, vctrl in enumerate(VCTRL_POINTS):
+    for index, vctrl in enumerate(points):
         params[f"vco_vctrl[{index}]"] = vctrl
-    if any(np.diff([frequencies[(shape, MIDDLE, KV_DEFAULT, None)] for shape in SHAPE_BANDS]) <= 0):
-        raise CharacterisationError("the bands do not rise at 0.90 V")
+    if any(np.diff([frequencies[(shape, window[1], KV_DEFAULT, None)] for shape in SHAPE_BANDS]) <= 0):
+        raise CharacterisationError(f"the bands do not rise at {window[1]} V")
     for band in range(BANDS):
-        row = [corner_frequency(frequencies, band, vctrl) for vctrl in VCTRL_POINTS]
+        row = [corner_frequency(frequencies, band, vctrl, window[1]) for vctrl in points]
         if np.any(np.diff(row) <= 0):
             raise CharacterisationError(f"band {band} does not rise with vctrl at the corner: {row}")
         for index, temp in enumerate(table_temps):
-            for point, vctrl in enumerate(VCTRL_POINTS):
+            for point, vctrl in enumerate(points):
                 value = row[point]
                 if temp != corner_temp:
-                    value *= temperature_ratio(frequencies, temp, band, vctrl)
+                    value *= temperature_ratio(frequencies, temp, band, vctrl, window)
                 params[f"vco_freq[{index}][{band}][{point}]"] = value
     codes = range(4) if kv_points else (KV_DEFAULT,)
     params["kv_codes"] = sum(1 << kv for kv in codes)
@@ -782,9 +830,9 @@ def oscillator_tables(frequencies, temps, corner_temp, kv_points=True):
             ratios = [1.0, 1.0]
         else:
             ratios = [frequencies[(KV_BAND, vctrl, kv, None)] / frequencies[(KV_BAND, vctrl, KV_DEFAULT, None)]
-                      for vctrl in KV_POINTS]
-        for point, vctrl in enumerate(VCTRL_POINTS):
-            value = ratios[0] + (vctrl - KV_POINTS[0]) * (ratios[1] - ratios[0]) / (KV_POINTS[1] - KV_POINTS[0])
+                      for vctrl in kv_levels]
+        for point, vctrl in enumerate(points):
+            value = ratios[0] + (vctrl - kv_levels[0]) * (ratios[1] - ratios[0]) / (kv_levels[1] - kv_levels[0])
             if not value > 0:
                 raise CharacterisationError(f"kv {kv} ratio at {vctrl} V is {value!r}")
             params[f"kv_ratio[{kv}][{point}]"] = value
@@ -808,14 +856,18 @@ def characterise(env, folder, workers, temps=(None,), progress=None, details=Non
     folder.mkdir(parents=True, exist_ok=True)
     check_netlist(env["netlist"])
     corner_temp = corner_temperature(env["header"])
-    block_runs = {"pump": measure_pump, "timing": measure_timing, "capacitance": measure_capacitance,
-                  "vset": measure_vset}
-    points = oscillator_points(temps, corner_temp, kv_points)
-    progress(f"characterisation at {env['corner']}, {corner_temp:g} C: {len(block_runs)} block runs "
-             f"and {len(points)} oscillator points on {workers} workers")
+    block_runs = {"pump": measure_pump, "timing": measure_timing, "capacitance": measure_capacitance}
+
+    # Ladder taps first, since the oscillator table runs at them
+    found = measure_vset(env, folder / "vset")
+    progress("vset: " + ", ".join(f"{key} = {value:.4g}" for key, value in found.items()))
+    window = window_levels(found, float(env["vdd"]))
+    points = oscillator_points(temps, corner_temp, kv_points, window)
+    progress(f"characterisation at {env['corner']}, {corner_temp:g} C: window {window[0]:.3f}, {window[1]:.3f} and "
+             f"{window[2]:.3f} V, {len(block_runs) + 1} block runs and {len(points)} oscillator points on "
+             f"{workers} workers")
 
     # Blocks, one run at a time
-    found = {}
     information = {}
     for name, run in block_runs.items():
         result = run(env, folder / name)
@@ -826,7 +878,7 @@ def characterise(env, folder, workers, temps=(None,), progress=None, details=Non
         found.update(result)
 
     # Oscillator points
-    frequencies = measure_oscillator(env, folder / "oscillator", points, workers, progress)
+    frequencies = measure_oscillator(env, folder / "oscillator", points, workers, progress, window)
 
     params = {"vdda": float(env["vdd"]), "temp_corner": corner_temp}
     params.update({key: found[key] for key in ("t_rst_rise", "t_rst_fall", "t_ref_pfd", "t_pfd_reset")})
@@ -837,7 +889,7 @@ def characterise(env, folder, workers, temps=(None,), progress=None, details=Non
                                                "c_int_seg")})
     params.update({"vctrl_min": 0.0, "vctrl_max": float(env["vdd"]), "vctrl_start": 0.0, "vint_start": 0.0})
     params.update({key: found[key] for key in ("tap_low", "tap_mid", "tap_high", "r_vset")})
-    params.update(oscillator_tables(frequencies, temps, corner_temp, kv_points))
+    params.update(oscillator_tables(frequencies, temps, corner_temp, kv_points, window))
     params.update({"vco_edges": 1, "div_low_cycles": 3})
     if details is not None:
         details.update(information)

@@ -186,7 +186,7 @@ def proportional_resistance(c_prop, c_par, c_int, t_hold):
     return t_hold * (1 / (c_par + series) - 1 / (c_par + c_int))
 
 
-def open_loop(frequency, i_cp, kvco, divide, c_prop, c_par, c_int, t_hold):
+def open_loop(frequency, i_cp, kvco, divide, c_prop, c_par, c_int, t_hold, c_seg=0.0, r_seg=0.0):
     """Open-loop phase gain G(j 2 pi f), hold included.
 
     The loop is that of "Integrated Charge-Pump Phase-Locked Loop with SC-Loop Filter for
@@ -196,10 +196,15 @@ def open_loop(frequency, i_cp, kvco, divide, c_prop, c_par, c_int, t_hold):
     C_s = C_prop C_int/(C_prop + C_int), held for t_hold until C_prop is shorted, and what
     remains after the reset is Q/(C_par + C_int). The step is a pulse of t_hold, so the
     proportional path carries (1 - exp(-s t_hold))/(s t_hold).
+
+    c_seg of c_int sits behind the series resistance r_seg of its switch, which puts a zero at
+    1/(2 pi r_seg c_seg) into the integral path. The proportional step is taken with the whole
+    c_int, which it hardly depends on, since c_int is some forty times c_prop.
     """
     s = 2j * math.pi * np.asarray(frequency, dtype=float)
     hold = (1 - np.exp(-s * t_hold)) / (s * t_hold)
-    impedance = proportional_resistance(c_prop, c_par, c_int, t_hold) * hold + 1 / (s * (c_int + c_par))
+    integral = 1 / (s * (c_int - c_seg + c_par) + s * c_seg / (1 + s * r_seg * c_seg))
+    impedance = proportional_resistance(c_prop, c_par, c_int, t_hold) * hold + integral
     return i_cp / (2 * math.pi) * impedance * 2 * math.pi * kvco / s / divide
 
 
@@ -214,15 +219,18 @@ def _crossing(function, low, high, level):
     return math.sqrt(low * high)
 
 
-def loop_figures(i_cp, kvco, divide, c_prop, c_par, c_int, t_hold):
+def loop_figures(i_cp, kvco, divide, c_prop, c_par, c_int, t_hold, c_seg=0.0, r_seg=0.0):
     """Closed-loop -3 dB bandwidth, phase margin at unity gain, crossover and peaking."""
     for name, value in (("i_cp", i_cp), ("kvco", kvco), ("divide", divide), ("c_prop", c_prop),
                         ("c_int", c_int), ("t_hold", t_hold)):
         if not (math.isfinite(value) and value > 0):
             raise LoopError(f"{name} = {value!r} must be positive")
-    if not (math.isfinite(c_par) and c_par >= 0):
-        raise LoopError(f"c_par = {c_par!r} must not be negative")
-    args = (i_cp, kvco, divide, c_prop, c_par, c_int, t_hold)
+    for name, value in (("c_par", c_par), ("c_seg", c_seg), ("r_seg", r_seg)):
+        if not (math.isfinite(value) and value >= 0):
+            raise LoopError(f"{name} = {value!r} must not be negative")
+    if c_seg >= c_int:
+        raise LoopError(f"c_seg = {c_seg!r} must be a part of c_int = {c_int!r}")
+    args = (i_cp, kvco, divide, c_prop, c_par, c_int, t_hold, c_seg, r_seg)
 
     def gain(frequency):
         return abs(open_loop(frequency, *args))
@@ -250,14 +258,39 @@ def loop_figures(i_cp, kvco, divide, c_prop, c_par, c_int, t_hold):
             "r_eq_ohm": proportional_resistance(c_prop, c_par, c_int, t_hold)}
 
 
-def trimmed_loop(tuning, params, divide, band, icp, vctrl, temp=None, cint_sel=0, kv=KV_DEFAULT):
-    """Loop figures of one calibrated case from the model's parameters."""
-    i_cp = 0.5 * (params[f"i_up[{icp}]"] + params[f"i_dn[{icp}]"])
-    c_int = params["c_int"] + (params["c_int_seg"] if cint_sel else 0.0)
-    figures = loop_figures(i_cp, tuning.gain(band, vctrl, kv, temp), divide, params["c_prop"],
-                           params["c_par"], c_int, hold_time(params))
-    figures.update({"i_cp": i_cp, "kvco": tuning.gain(band, vctrl, kv, temp)})
+def trimmed_loop(tuning, params, divide, band, icp, vctrl, temp=None, cint_sel=0, kv=KV_DEFAULT, r_seg=None):
+    """Loop figures of one calibrated case from the model's parameters. With cint_sel = 1 the
+    segment's switch resistance r_seg must be given."""
+    if cint_sel not in (0, 1):
+        raise LoopError(f"cint_sel = {cint_sel!r} must be 0 or 1")
+    if cint_sel and r_seg is None:
+        raise LoopError("cint_sel = 1 needs the segment's switch resistance")
+    try:
+        i_cp = 0.5 * (params[f"i_up[{icp}]"] + params[f"i_dn[{icp}]"])
+        c_seg = params["c_int_seg"] if cint_sel else 0.0
+        c_int = params["c_int"] + c_seg
+        c_prop, c_par, t_hold = params["c_prop"], params["c_par"], hold_time(params)
+    except KeyError as error:
+        raise LoopError(f"the parameters lack {error}") from error
+    kvco = tuning.gain(band, vctrl, kv, temp)
+    figures = loop_figures(i_cp, kvco, divide, c_prop, c_par, c_int, t_hold, c_seg, r_seg if cint_sel else 0.0)
+    figures.update({"i_cp": i_cp, "kvco": kvco})
     return figures
+
+
+def loop_extremes(figures):
+    """Lowest bandwidth, highest bandwidth and lowest phase margin over a list of loop figures."""
+    figures = list(figures)
+    if not figures:
+        raise LoopError("no loop figures to judge")
+    try:
+        widths = [float(item["bandwidth_hz"]) for item in figures]
+        margins = [float(item["phase_margin_deg"]) for item in figures]
+    except (KeyError, TypeError, ValueError) as error:
+        raise LoopError(f"a loop figure is missing or garbled: {error!r}") from error
+    if not all(math.isfinite(value) for value in widths + margins) or min(widths) <= 0:
+        raise LoopError("a loop figure is not a finite positive bandwidth and a finite margin")
+    return min(widths), max(widths), min(margins)
 
 
 # Ramp starts and the trim target
@@ -283,18 +316,21 @@ def half_band_scales(tuning, params, divide, temp, margin):
             "below": target / (math.sqrt(low * high) * (1 - margin))}
 
 
-def target_window(tuning, params, divides, targets, bandwidth, margin):
+def target_window(tuning, params, divides, targets, bandwidth, margin, r_seg=None):
     """TRIM_TARGET values for which every N meets the bandwidth limits and the phase margin,
     by the controller's rule on the model's curves, and the one that centres the bandwidths
     on the geometric middle of the limits. Returns (list, centre); an N that fails
-    calibration on the curves is left out, and with none left the centre is None."""
+    calibration on the curves is left out, and with none left the centre is None. With the
+    segment's switch resistance r_seg, every N is judged at cint_sel 0 and 1."""
+    selects = (0,) if r_seg is None else (0, 1)
     cases = []
     for divide in divides:
         result = trim(tuning, params, divide)
         if result["cal_fail"]:
             continue
         vctrl = tuning.vctrl_for(result["band"], divide * F_REF)
-        loops = [trimmed_loop(tuning, params, divide, result["band"], code, vctrl) for code in range(ICP_CODES)]
+        loops = [[trimmed_loop(tuning, params, divide, result["band"], code, vctrl, cint_sel=select, r_seg=r_seg)
+                  for select in selects] for code in range(ICP_CODES)]
         cases.append((result["count_high"] - result["count_low"], loops))
     if not cases:
         return [], None
@@ -305,7 +341,7 @@ def target_window(tuning, params, divides, targets, bandwidth, margin):
         chosen = []
         for span, loops in cases:
             code = min(range(ICP_CODES), key=lambda icp: (abs((4 + icp) * span - target), icp))
-            chosen.append(loops[code])
+            chosen.extend(loops[code])
         widths = [figures["bandwidth_hz"] for figures in chosen]
         if (bandwidth[0] <= min(widths) and max(widths) <= bandwidth[1]
                 and min(figures["phase_margin_deg"] for figures in chosen) >= margin):

@@ -14,7 +14,6 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 TARGET = (600, 800)
-WINDOW = (0.75, 1.05)
 
 
 def read_table(path):
@@ -32,14 +31,23 @@ def read_table(path):
     return {band: sorted(points) for band, points in sorted(table.items())}
 
 
+def window_of(table):
+    """The calibration window, the inner two of the four levels that the vco bench runs."""
+    levels = sorted({vctrl for points in table.values() for vctrl, _ in points})
+    if len(levels) != 4:
+        raise ValueError(f"the table has {len(levels)} control levels, four expected")
+    return levels[1], levels[2]
+
+
 def plot(table, output, title):
     figure, axes = plt.subplots(figsize=(6, 4), dpi=100)
+    window = window_of(table)
 
     # Target band and calibration window
     axes.axhspan(*TARGET, color="tab:green", alpha=0.15, label="600 to 800 MHz")
-    for edge in WINDOW:
+    for edge in window:
         axes.axvline(edge, color="grey", linestyle="--", linewidth=1)
-    axes.axvspan(*WINDOW, color="grey", alpha=0.08, label="calibration window")
+    axes.axvspan(*window, color="grey", alpha=0.08, label="calibration window")
 
     # One curve per band
     colours = plt.cm.viridis([band / max(len(table) - 1, 1) for band in range(len(table))])

@@ -113,7 +113,8 @@ You need the machine's tools on PATH: ngspice 45, Verilator 5, Icarus Verilog, Y
 of this repository. Only a run that ends in `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
 everything that failed is listed in `signoff/pending`.
 
-Run the closed loop at the typical corner and print its figures (this also creates the Python
+Run the closed loop at the typical corner, its settling run with the oscillator and divider
+stand-in and then its transistor run, and print its figures (this also creates the Python
 environment in `build/venv`):
 
     make loop
@@ -125,14 +126,17 @@ Draw the pump (writes `build/layout/pump.gds`, which both configurations read) a
     make layout-plot
 
 Run the unit tests, the layout, then the whole sign-off runs of `signoff/pump.toml` and
-`signoff/pll.toml`, the pending list and each bench's wall time, as CI does:
+`signoff/pll.toml` one after the other, the pending list, and each bench run's wall and CPU
+minutes with the totals and the whole run's wall time, as CI does:
 
     make test
 
 `make flow` runs the controller through the stock OpenROAD flow alone, as the flow bench of CI
-does. Two runs are outside CI, and their figures are recorded in `doc/crossings.rst`: the loop
-from a 1.25 ns lead at tt (`make lead-step`), and each block's shortest bench at the crossings
-of process, supply, temperature and passives (`make crossings`).
+does. Three runs are outside CI, and their figures are recorded in `doc/crossings.rst`: the
+whole core on transistors for 60 reference cycles at every corner (`make loop-full`, about 22
+to 29 CPU-minutes a corner), the loop from a 1.25 ns lead at tt (`make lead-step`), and each
+block's shortest bench at the crossings of process, supply, temperature and passives
+(`make crossings`).
 
 `.ci/run` installs what is missing (Debian packages and the Python packages in
 `requirements.txt`) and then runs `make test`.
@@ -145,10 +149,10 @@ of process, supply, temperature and passives (`make crossings`).
 | `rtl/` | Controller: `pll_ctrl` (top), registers, sequencer, fb_clk counter, Gray-code crossing, lock detector, reset synchroniser |
 | `model/` | Real-number model of each analog block, the core `pll_model` and the top `pll` with the controller |
 | `tb/` | Logic testbenches (Verilator and Icarus) and the model harnesses |
-| `benches/` | Command benches (`vco`, `pump`, `spur`, `loop`, `model`, `noise`, `gate`, `duty`, `divider`, `logic`, `flow`, and `pump_cell` for the drawn pump alone), their plain decks, and `extra.toml` for the runs outside CI; `debug/` holds the behavioural stand-ins |
+| `benches/` | Command benches (`vco`, `pump`, `spur`, `loop`, `model`, `proportional`, `noise`, `gate`, `duty`, `divider`, `logic`, `flow`, and `pump_cell` for the drawn pump alone), their plain decks, the loop's settling deck and its oscillator and divider stand-in, and `extra.toml` for the runs outside CI (`loop_full`, `loop_lead`, the crossings); `debug/` holds the behavioural stand-ins used while the first loop was built |
 | `flow/` | The controller through the stock OpenROAD flow (sky130hd): `run.sh`, `config.mk`, `constraint.sdc` and the timing script for one corner |
 | `layout/` | `pump.tcl`, the Magic script that draws the pump, C_prop and the reset switches from the PDK's device generators |
-| `tools/` | Measurement code, ngspice and model runners, characterisation, loop figures, the noise budget, the datasheet table and plot scripts |
+| `tools/` | Measurement code, ngspice and model runners, characterisation, loop figures, the noise budget, the datasheet table, the usage record of a run (`timed.py`) and its table (`bench_times.py`), and plot scripts |
 | `tests/` | Unit tests, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | `pll.toml` (the loop), `pump.toml` (the drawn pump alone), the locked limits and `pending` |
 | `doc/` | Datasheet, integration guide, runs outside CI, design review, failure notes and plots |
