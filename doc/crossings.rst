@@ -17,7 +17,8 @@ the whole core on transistors for 60 reference cycles from the controller's pres
 feedback lagging by 1.25 ns, and the model compared over the same 60 cycles
 (``benches/loop_full.py``). The runs below were made on commit 6c0e593, whose loop code is that
 of the CI run, at each corner (runs build/signoff/loop_full_tt, loop_full_ss_hot and
-loop_full_ff_cold, one CPU each).
+loop_full_ff_cold, one CPU each). They predate the ring's thermometer band, the wider
+calibration window and obuf's duty-cycle restorer, and were not repeated on commit 05983e9.
 
 .. list-table::
    :header-rows: 1
@@ -82,10 +83,9 @@ model, and the rest the codes, the bias cell's settling and the free run.
 Lead step
 ---------
 
-The lead step and the vco, pump and divider crossings were run on the working tree of commit
-7931c5f with the pump bench's two-phase schedule and ``benches/loop_lead.py`` added, before obuf
-gained its oscillator path release, which changes only the gate and select logic of obuf, and
-before the loop bench took its two-run form. The gate crossings ran on the final obuf.
+The lead step was run on the working tree of commit 7931c5f, before obuf gained its oscillator
+path release and its duty-cycle restorer, before the ring's thermometer band, and before the loop
+bench took its two-run form.
 
 The loop bench starts with the feedback lagging by 1.25 ns. ``make lead-step`` runs the same
 bench at tt with the feedback leading by 1.25 ns instead (``benches/loop_lead.py``), which
@@ -170,8 +170,8 @@ vccs, ring, with the obuf as load), the divider bench (dmc23, divctl) and the ga
      - 125 °C
      - low
 
-The runs are build/signoff/crossing_CORNER (vco, pump and divider benches, about 5 minutes wall
-a corner on two cores) and build/signoff/crossing_gate_CORNER (gate bench).
+The runs are build/signoff/crossing_CORNER, made by ``make crossings`` on commit 05983e9 (vco,
+pump, divider and gate benches at each corner, all blocks schematic except the extracted pump).
 
 .. list-table::
    :header-rows: 1
@@ -183,46 +183,46 @@ a corner on two cores) and build/signoff/crossing_gate_CORNER (gate bench).
      - ss_passives_low
      - Limit
    * - static_phase (pump bench, extracted pump)
-     - 80.8 ps
-     - 30.9 ps
-     - 31.7 ps
-     - 33.3 ps
+     - 96.9 ps
+     - 34.8 ps
+     - 29.3 ps
+     - 33.6 ps
      - 150 ps or less
    * - range_low
-     - 277.4 MHz
-     - 582.7 MHz
-     - 263.3 MHz
-     - 524.8 MHz
+     - 233.3 MHz
+     - 499.9 MHz
+     - 222.2 MHz
+     - 457.5 MHz
      - 600 MHz or less
    * - range_high
-     - 925.0 MHz
-     - 1509.4 MHz
-     - 1282.8 MHz
-     - 1167.0 MHz
+     - 940.6 MHz
+     - 1525.8 MHz
+     - 1320.7 MHz
+     - 1171.9 MHz
      - 800 MHz or more
    * - band_overlap
-     - 31.2%
-     - 11.9%
-     - 64.2%
-     - 10.5%
+     - 32.2%
+     - 12.2%
+     - 59.2%
+     - 11.3%
      - 3% or more
    * - cal_low (project)
-     - 322.3 MHz
-     - **691.1 MHz**
-     - 329.4 MHz
-     - 585.7 MHz
+     - 250.0 MHz
+     - 547.4 MHz
+     - 271.5 MHz
+     - 484.5 MHz
      - 600 MHz or less
    * - cal_high (project)
-     - 855.4 MHz
-     - 1460.4 MHz
-     - 1159.7 MHz
-     - 1134.0 MHz
+     - 869.0 MHz
+     - 1475.7 MHz
+     - 1287.1 MHz
+     - 1138.6 MHz
      - 800 MHz or more
    * - cal_overlap (project)
-     - 6.11%
-     - **0.84%**
-     - 13.6%
-     - **0.28%**
+     - 14.52%
+     - 4.91%
+     - 25.04%
+     - 4.48%
      - 3% or more
    * - divider_count (project)
      - 0
@@ -231,10 +231,10 @@ a corner on two cores) and build/signoff/crossing_gate_CORNER (gate bench).
      - 0
      - 0
    * - gate_min_pulse (project)
-     - 0.577 ns
-     - 0.605 ns
-     - 0.587 ns
-     - 0.597 ns
+     - 0.582 ns
+     - 0.603 ns
+     - 0.601 ns
+     - 0.598 ns
      - 0.5 ns or more
    * - bypass (project)
      - 0
@@ -243,10 +243,7 @@ a corner on two cores) and build/signoff/crossing_gate_CORNER (gate bench).
      - 0
      - 0
 
-The pump, the divider, the output gate and the range rows hold at every crossing. The calibration window misses
-at the two corners with low resistors and capacitors, as it does at ff_cold: with small band
-capacitors and low resistors the oscillator runs fast, the slowest band at 0.75 V stays above
-600 MHz at ff_hot_low, and the top band steps leave less than 3% of window overlap at
-ff_hot_low and ss_passives_low. This is the oscillator spread over the passives' corners that
-keeps cal_low and cal_overlap pending (doc/failures.rst), and the crossing cases are listed
-under the key crossings in signoff/pending with these figures.
+Every row holds at every crossing. The calibration window now covers 600 to 800 MHz there as
+well: band 0 at the low tap runs at 547.4 MHz at ff_hot_low, where it ran at 691.1 MHz on the
+binary band at 0.75 V, and the least overlap of adjacent windows is 4.48% at ss_passives_low
+and 4.91% at ff_hot_low, against 0.28% and 0.84% before.

@@ -162,6 +162,23 @@ Operating modes
      - BAND.override, PUMP.override
      - the band or icp given, for characterisation
 
+Frequency plan
+--------------
+
+The ring has eight bands. The 3-bit code is decoded inside the ring into seven thermometer MIM
+units a stage (13.1 fF for the first down to 7.1 fF for the last), so that each band is about
+13% faster than the one below at every corner. The controller counts each band at the precharge
+ladder's taps, which sit at 7/18, 9/18 and 11/18 of vdda (0.70, 0.90 and 1.10 V at 1.8 V) and
+so follow the supply. A target is accepted only between a band's counts at the low and the high
+tap, so every frequency from 600 to 800 MHz must lie inside some band's window at every corner,
+at both temperature ends and at the crossings of process, supply, temperature and passives,
+with adjacent windows overlapping by 3% or more (rows cal_low, cal_high and cal_overlap).
+
+The gain trim picks the pump code for which (4 + icp) times the count span between the taps is
+nearest 819. At ff_cold the oscillator gain is high enough that the trim stays at its floor,
+icp 0, for every N, and the loop bandwidth there stays inside the 1 to 2 MHz rows with either
+value of cint_sel (see the bandwidth rows below).
+
 Electrical characteristics
 --------------------------
 
@@ -174,11 +191,11 @@ with parameters measured on those netlists, from the routed controller, or is an
 Limits are the specification's, and rows that are not in the specification are the project's
 own. A row marked pending is listed in signoff/pending with its reason.
 
-``tools/datasheet.py`` writes this table, every row at every corner, from the values of a whole
-run (``build/signoff/pll/spec/values.csv`` and its pump counterpart) into
-``doc/characteristics.rst``. The whole run of the final commit had not finished when this
-datasheet was written, so that file is not committed yet, and the figures stand in the README
-and in doc/crossings.rst with their runs.
+The table is written by ``tools/datasheet.py`` from the values of the whole CI run of commit
+05983e9 (``build/signoff/pll/spec/values.csv`` and its pump counterpart), every row at every
+corner.
+
+.. include:: characteristics.rst
 
 Blocks and area
 ---------------

@@ -188,6 +188,19 @@ Duty bench time steps
    (run h_obuf/fine10), and with the loop held the same steps give a steady duty (run
    h_obuf/finef10). The duty bench now settles for 50 ns at 70 steps a cycle.
 
+Restorer and the loop bench's transistor run
+   At ff_cold the transistor run of the loop bench gave step_error 5.54% and a loop-gain
+   difference of 2.70% with the old obuf and clk_out counted (run me2_loop_ff_cold), 6.15% and
+   14.5% with the old obuf and clk_vco counted (run oldobuf_loop_ffc), and 9.78% and 17.2% with
+   the restorer (CI run of commit 05983e9), while the settling run, which has no obuf, stayed at
+   6.13 to 6.26%. The start offset that the transistor run reads from its first clk_vco periods
+   moved between -977, -490 and +819 ppm in the same three runs, although the restorer moves
+   clk_vco's edges by 0.002 ps on its own deck. The short 16-cycle fit therefore follows the
+   numerical noise of the first periods, which a change of the netlist reshuffles. Both rows
+   are met, but model_agreement moved by more than a point at ff_cold, which stays listed in
+   ``signoff/pending`` (restorer_agreement) until the transistor run reads its start offset
+   over a longer window.
+
 Divider
 -------
 
