@@ -103,7 +103,9 @@ def frequency_deck(template, header, netlist, vdd, frequency, divides, names):
         raise measure.MeasurementError("the divider deck does not close with .end")
 
     step = 1 / (STEPS_PER_CYCLE * frequency)
-    control = [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames"]
+    # KLU gave the same counts and fb_clk widths within 0.01 ps as the default sparse solver, in
+    # about four fifths of the time (scratch runs h_cpu/divider_klu, 1.5 GHz at tt, 125 C)
+    control = [".control", "set num_threads=1", "option klu", "set wr_singlescale", "set wr_vecnames"]
     for divide, name in zip(divides, names):
         stop = (SETTLE_PERIODS + MEASURE_PERIODS + GUARD_PERIODS) * divide / frequency
         for pin, level in divider_pins(divide).items():

@@ -74,6 +74,7 @@ cfb_load fb_load 0 2f
 .csparam tstop={stop}
 .control
 set num_threads=1
+option klu
 tran $&tstep $&tstop 0 $&tstep
 set wr_singlescale
 set wr_vecnames

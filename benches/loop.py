@@ -49,7 +49,8 @@ STEADY_CHANGE = 0.2e-3
 # Transistor run: the ring starts at t = 0 and the first feedback edge after FREE_START gets
 # the step. The divider's first period after its start can be short, and the ring's frequency
 # rises by 2% over its first 30 ns, so frequencies are read after FREQUENCY_FROM and three
-# periods go by first.
+# periods go by first. They are read over whole divider cycles, because single clk_vco periods
+# swing by about 1000 ppm with the divider's pattern.
 FREE_START = 3 * PERIOD + 3e-9
 PROBE_STOP = FREE_START + PERIOD + 2e-9
 FREQUENCY_FROM = 30e-9
@@ -560,6 +561,17 @@ def run_loop(env, name, parameters, state):
     return data
 
 
+def whole_cycles_frequency(outputs, start, end=math.inf):
+    """Output frequency over the last whole divider cycles between start and end."""
+    outputs = np.asarray(outputs, dtype=float)
+    inside = outputs[(outputs > start) & (outputs <= end)]
+    periods = (len(inside) - 1) // DIVIDE * DIVIDE
+    if periods < DIVIDE:
+        raise measure.MeasurementError(f"{len(inside)} output edges from {start * 1e9:.1f} to {end * 1e9:.1f} ns, "
+                                       f"fewer than one divider cycle")
+    return periods / (inside[-1] - inside[-1 - periods])
+
+
 def free_run(env, parameters, state):
     """Feedback edge of the free-running whole core after FREE_START, the last ref_pfd edge, the
     core's frequency and the output cycles for which fb_clk is low."""
@@ -578,7 +590,7 @@ def free_run(env, parameters, state):
                                        f"{after[0] * 1e9:.3f} ns, too close for the detector to be enabled between")
     falls = measure.crossings(data["time"], data["v(fb_clk)"], vdd / 2, "fall")
     lows = [fall for fall in falls if fall < after[0]]
-    frequency = measure.frequency(outputs[outputs > FREQUENCY_FROM])
+    frequency = whole_cycles_frequency(outputs, FREQUENCY_FROM)
     low_cycles = (after[0] - lows[-1]) * frequency if lows else math.nan
     return after[0], reference[-1], frequency, low_cycles
 
@@ -595,12 +607,19 @@ def transistor_cycles(errors):
     raise measure.MeasurementError("the settling run never keeps its errors within the count windows")
 
 
-def transistor_run(env, codes, state, vint_start, gain, cycles, clock):
+def transistor_run(env, codes, state, vint_start, fit, cycles, clock):
     """The whole core on transistors from the lock point with the lag step.
 
     A free run finds the feedback edge and the core's frequency at vint_start, which is moved
-    by that frequency's error so that the run starts at the transistors' own lock point.
+    by that frequency's error so that the run starts at the transistors' own lock point. The
+    model starts from the free run's frequency carried to the new start along the stand-in's
+    curve. The run's own clk_vco before the release is printed beside it but not used: vctrl
+    sits 1 to 3 mV above vint after each reset by an amount that differs from run to run, and
+    it read +819 and -400 ppm in two runs from one start at ff_cold, while the transistor
+    response after the release followed the model best when started between 0 and 300 ppm
+    (runs h_model/base_loop_ff and new_loop_ff, extracted pump).
     """
+    gain = fit["gain"]
     vdd = env["vdd"]
     (env["dir"] / "clkbuf_16.spice").write_text("* Output load cell\n" + spicerun.kit_cell("sky130_fd_sc_hd__clkbuf_16"))
     state_path = env["dir"] / "state_transistor.spice"
@@ -637,9 +656,11 @@ def transistor_run(env, codes, state, vint_start, gain, cycles, clock):
         raise measure.MeasurementError(f"the transistor run measured {len(errors)} cycles, not {cycles}")
     crystal = edges(data, "v(ref_clk)", vdd)
     outputs = edges(data, "v(clk_vco)", vdd)
-    before = outputs[(outputs > FREQUENCY_FROM) & (outputs <= release_at)]
-    start_offset = measure.frequency(before) - TARGET
-    progress(f"transistor run starts at {start_offset / TARGET * 1e6:+.0f} ppm from the target ({clock})")
+    shift = start - vint_start
+    start_offset = offset + gain * shift + fit["curve"] * shift ** 2
+    own = whole_cycles_frequency(outputs, FREQUENCY_FROM, release_at) - TARGET
+    progress(f"transistor run starts at {start_offset / TARGET * 1e6:+.1f} ppm from the target by the free run; its "
+             f"own clk_vco reads {own / TARGET * 1e6:+.0f} ppm before the release ({clock})")
     return {
         "errors": errors,
         "reference": reference[:len(errors)],
@@ -647,6 +668,7 @@ def transistor_run(env, codes, state, vint_start, gain, cycles, clock):
         "counts": stepfit.centred_counts(crystal[-LAST_CYCLES - 1:], outputs),
         "power": vdd * measure.average(data["time"], -data["i(vdd_core)"], crystal[-LAST_CYCLES - 1], crystal[-1]),
         "offset": start_offset,
+        "own_offset": own,
         "start": start,
     }
 
@@ -695,9 +717,14 @@ def compare(env, model, band, icp, run, name, least):
         progress(f"{name} {side} fit: gain {result['gain']:.4f}, zero {result['zero']:.4f}, drift "
                  f"{result['drift'] * 1e12:+.2f} ps a cycle, offset {result['offset'] * 1e12:+.2f} ps, "
                  f"rms {result['rms'] * 1e12:.2f} ps")
+    dampings = {side: stepfit.damping(result["gain"], result["zero"]) for side, result in fits.items()}
+    damping_pct = stepfit.damping_error_pct(fits["model"], fits["run"])
+    progress(f"{name} damping: run {dampings['run']:.3f}, model {dampings['model']:.3f}, difference "
+             f"{damping_pct:.1f}%")
     return {"response": response,
             "step_pct": stepfit.step_difference_pct(response["errors"], errors, errors[0], least),
-            "gain_pct": stepfit.gain_error_pct(fits["model"], fits["run"])}
+            "gain_pct": stepfit.gain_error_pct(fits["model"], fits["run"]),
+            "damping": dampings, "damping_pct": damping_pct}
 
 
 def write_csv(path, run, model=None):
@@ -744,7 +771,7 @@ def main(argv=None, **overrides):
     progress(f"settling run done: vctrl {settle['vctrl_end']:.4f} V, vint {settle['vint_end']:.4f} V at the end "
              f"({clock})")
     cycles = transistor_cycles(settle["errors"])
-    transistor = transistor_run(env, codes, bias["state"], settle["vint_end"], gain, cycles, clock)
+    transistor = transistor_run(env, codes, bias["state"], settle["vint_end"], fit, cycles, clock)
 
     # Compare the model with both runs
     calibration = model["calibration"]
@@ -773,12 +800,19 @@ def main(argv=None, **overrides):
     measure.print_figure("count_error", measure.largest_magnitude(transistor["counts"] - DIVIDE))
     measure.print_figure("correction_sign", measure.correction_sign(errors))
     measure.print_figure("power_mw", transistor["power"] * 1e3)
+    measure.print_figure("transistor_start_ppm", transistor["offset"] / TARGET * 1e6)
+    measure.print_figure("transistor_release_ppm", transistor["own_offset"] / TARGET * 1e6)
     measure.print_figure("settle_step_error_pct", settle_model["step_pct"])
     measure.print_figure("transistor_step_error_pct", transistor_model["step_pct"])
     measure.print_figure("step_error_pct", max(settle_model["step_pct"], transistor_model["step_pct"]))
     measure.print_figure("settle_loop_gain_error_pct", settle_model["gain_pct"])
     measure.print_figure("transistor_loop_gain_error_pct", transistor_model["gain_pct"])
     measure.print_figure("loop_gain_error_pct", max(settle_model["gain_pct"], transistor_model["gain_pct"]))
+    for name, compared in (("settle", settle_model), ("transistor", transistor_model)):
+        measure.print_figure(f"{name}_damping_run", compared["damping"]["run"])
+        measure.print_figure(f"{name}_damping_model", compared["damping"]["model"])
+        measure.print_figure(f"{name}_damping_error_pct", compared["damping_pct"])
+    measure.print_figure("damping_error_pct", max(settle_model["damping_pct"], transistor_model["damping_pct"]))
     progress(f"band {band}, icp {icp}, preset {preset:.4f} V, transistor run from {transistor['start']:.4f} V, "
              f"{len(errors)} cycles ({clock})")
     return settle_errors, errors

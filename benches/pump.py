@@ -26,7 +26,10 @@ PHASES = (-PHASE_STEP, PHASE_STEP)
 # The bias pins are fed from sources and the operating point starts ib_cp settled, so two
 # cycles lead into the first case. After a step of vctrl the net charge a cycle comes within
 # 0.015 fC (1 ps at icp = 0) of its settled value by the fourth cycle, and after a code change
-# by the third (scratch run h_pump/e/A_tt, extracted pump, every cycle on the grid).
+# by the third (scratch run h_pump/e/A_tt, extracted pump, every cycle on the grid), so the
+# first phase of a case is measured in that cycle and settles in the last cycle of the change.
+# Against a settling cycle of its own, no zero moved by more than 0.9 ps at tt and in two
+# mismatch samples (runs h_cpu/pump_tt_before and h_cpu/pump_tt, extracted pump).
 BIAS_CYCLES = 2
 IB_CP_DRIFT = 0.1e-3
 # An operating point that needed gmin stepping once left ib_cp 1.8 mV off (run lead.pump_ffc2),
@@ -97,7 +100,7 @@ def schedule(bias_cycles=BIAS_CYCLES):
     for vctrl in VCTRL_LEVELS:
         for icp in ICP_CODES:
             if segments:
-                cycle += STEP_CYCLES if vctrl != segments[-1][0] else CODE_CYCLES
+                cycle += (STEP_CYCLES if vctrl != segments[-1][0] else CODE_CYCLES) - SETTLE_CYCLES
             for phase in PHASES:
                 segments.append((vctrl, icp, phase, cycle))
                 cycle += SETTLE_CYCLES + MEASURE_CYCLES
@@ -123,14 +126,15 @@ def case_changes(segments):
 
     A change falls WINDOW_OFFSET into a cycle, in the quiet part after the pulses, and leaves
     STEP_CYCLES (new vctrl, code back to the first) or CODE_CYCLES whole cycles before the
-    segment.
+    segment's measured cycle, the last of them at the segment's phase.
     """
     changes = [(0.0, segments[0][0], segments[0][1])]
     for previous, segment in zip(segments, segments[1:]):
         if segment[:2] == previous[:2]:
             continue
         cycles = STEP_CYCLES if segment[0] != previous[0] else CODE_CYCLES
-        changes.append(((segment[3] - cycles - 1) * PERIOD + WINDOW_OFFSET, segment[0], segment[1]))
+        measured = segment[3] + SETTLE_CYCLES
+        changes.append(((measured - cycles - 1) * PERIOD + WINDOW_OFFSET, segment[0], segment[1]))
     return changes
 
 

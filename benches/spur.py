@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Reference spur bench of the detector, pump and filter in lock."""
 
+import math
 import resource
 import sys
 import time
@@ -41,6 +42,16 @@ LEAK_CYCLES = 5
 
 # A lock run stops this long after its last measured cycle
 LOCK_TAIL = 1e-9
+
+# Windows of the spur's parts
+# A switch counts as driven while its control is more than 5% of vdda from rest, well clear of
+# the 36 mV that other edges couple onto rst and the 22 mV onto dn (runs s_spur_tt2,
+# s_spur_ss_hot and s_spur_ff_cold, schematic except the extracted pump). A window runs on for
+# SETTLE after its drive ends, or up to the next window, so that the ringing of vctrl after the
+# reset gate opens stays with the reset. SETTLE is the least gap that the nocg keeps between the
+# end of rst and ref_pfd.
+DRIVE_LEVEL = 0.05
+SETTLE = 1e-9
 
 # With vctrl and vint held, the zero lay 35 to 43 ps before the skew at every corner (runs
 # h_spurnoise/spur_v3_tt, spur_v3_ss_hot and spur_v3_ff_cold, schematic except the extracted
@@ -117,7 +128,8 @@ def bias_deck(env, cycles):
     for pin in ("ib_cp", "ib_ugb", "ib_vccs"):
         lines.append(f"xld_{pin} {pin} {pin} vdda vdda sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58")
     stop = cycles * PERIOD
-    lines += [".control", "set num_threads=1", "option method=trap", f"tran 10p {stop:.6e} {stop - PERIOD:.6e} 1n",
+    lines += [".control", "set num_threads=1", "option method=trap", "option klu",
+              f"tran 10p {stop:.6e} {stop - PERIOD:.6e} 1n",
               "set filetype=ascii", f"write {folder / 'bias.raw'}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -188,14 +200,15 @@ def deck(env, mode, vlock, icp, phases, save_from, state=None, grid=None, tag=No
     stop = stop or len(phases) * PERIOD
     longest = "50p" if mode == "lock" else "200p"
     accuracy = " reltol=1e-4" if mode == "lock" else ""
-    lines += [".control", "set num_threads=1", f"option method=trap{accuracy}",
+    lines += [".control", "set num_threads=1", f"option method=trap{accuracy}", "option klu",
               f"tran 10p {stop:.6e} {save_from:.6e} {longest}", "set wr_singlescale", "set wr_vecnames"]
     if mode == "search":
         lines += ["let charge = integ(i(vhold_vctrl) + i(vhold_vint))",
                   f"wrdata {folder / 'search.dat'} v(ref_pfd) v(fb_clk) charge",
                   "set filetype=ascii", f"write {folder / 'search.raw'}"]
     elif mode == "lock":
-        lines.append(f"wrdata {folder / (tag + '.dat')} v(ref_pfd) v(fb_clk) v(vctrl) v(vint) v(up) v(dn)")
+        lines.append(f"wrdata {folder / (tag + '.dat')} v(ref_pfd) v(fb_clk) v(vctrl) v(vint) v(up) v(dn) "
+                     "v(rst) v(rstb)")
     else:
         lines += ["let leak_vctrl = i(vhold_vctrl)", "let leak_vint = i(vhold_vint)",
                   f"wrdata {folder / 'leak.dat'} leak_vctrl leak_vint"]
@@ -285,8 +298,34 @@ def skew_of_reference(env):
 
 # Lock and leakage runs
 
+def spur_windows(data, vdd):
+    """Pedestal and pulse windows of a lock run.
+
+    The reset is driven while rst is high or rstb low. A pulse window starts at the first
+    rising edge on the detector's inputs after the reset (and within half a period), because
+    vctrl moves by 0.1 mV through the detector and the pump's switches before up or dn rise
+    (run s_spur_tt2, schematic except the extracted pump). It ends with the fall of the later
+    of up and dn.
+    """
+    level = DRIVE_LEVEL * vdd
+    time = data["time"]
+    reset = ripple.merged(ripple.high_spans(time, data["v(rst)"], level)
+                          + ripple.high_spans(time, vdd - data["v(rstb)"], level))
+    outputs = ripple.merged(ripple.high_spans(time, data["v(up)"], level)
+                            + ripple.high_spans(time, data["v(dn)"], level))
+    inputs = np.sort(np.concatenate([measure.crossings(time, data[name], level, "rise")
+                                     for name in ("v(ref_pfd)", "v(fb_clk)")]))
+    pulses = []
+    for begin, end in outputs:
+        after = max([stop for _, stop in reset if stop <= begin] + [begin - PERIOD / 2])
+        edges = inputs[(inputs > after) & (inputs <= begin)]
+        pulses.append((edges[0] if len(edges) else begin, end))
+    return ripple.split_windows(reset, pulses, SETTLE)
+
+
 def lock_ripple(env, vlock, icp, phase, state, name):
-    """Phasor of vctrl at f_ref and the drift of vint a cycle, with the feedback at phase.
+    """Phasors of vctrl at f_ref (the total, then the parts in ripple.PARTS) and the drift of vint
+    a cycle, with the feedback at phase.
 
     Every reset returns vctrl to vint, so both drift alike, but the cycle means of vctrl
     scatter by tens of microvolts with the time steps of its pulses and vint's do not.
@@ -296,11 +335,13 @@ def lock_ripple(env, vlock, icp, phase, state, name):
     lines = deck(env, "lock", vlock, icp, [phase] * (total + 1), save_from, state, tag=name,
                  stop=total * PERIOD + LOCK_TAIL)
     spicerun.run(lines, env["dir"], name)
-    names = ["v(ref_pfd)", "v(fb_clk)", "v(vctrl)", "v(vint)", "v(up)", "v(dn)"]
+    names = ["v(ref_pfd)", "v(fb_clk)", "v(vctrl)", "v(vint)", "v(up)", "v(dn)", "v(rst)", "v(rstb)"]
     data = measure.read_wrdata(env["dir"] / f"{name}.dat", names)
     start = LOCK_SETTLE * PERIOD
     drift = ripple.cycle_drift(data["time"], data["v(vint)"], F_REF, start, LOCK_CYCLES)
-    phasor, _ = ripple.fundamental(data["time"], data["v(vctrl)"], F_REF, start, LOCK_CYCLES, drift=drift)
+    windows = spur_windows(data, env["vdd"])
+    phasor, parts = ripple.split_fundamental(data["time"], data["v(vctrl)"], F_REF, start, LOCK_CYCLES, windows,
+                                             drift)
     inside = data["time"] >= start
     spread = float(np.ptp(data["v(vctrl)"][inside]))
     mean = measure.average(data["time"], data["v(vctrl)"], start, start + LOCK_CYCLES * PERIOD)
@@ -311,7 +352,15 @@ def lock_ripple(env, vlock, icp, phase, state, name):
     progress(f"{name}: feedback {np.mean(errors) * 1e12:+.1f} ps at the detector, vctrl mean {mean:.4f} V, "
              f"peak to peak {spread * 1e3:.3f} mV, drift {drift * 1e6:+.2f} uV a cycle, "
              f"fundamental {abs(phasor) * 1e6:.3f} uV")
-    return phasor, drift
+    cycle = [(begin - start, end - start, label) for begin, end, label in windows if start <= begin < start + PERIOD]
+    progress(f"{name}: windows after the reference edge " + ", ".join(
+        f"{label} {begin * 1e9:.3f} to {end * 1e9:.3f} ns" for begin, end, label in cycle) + "; parts " + ", ".join(
+        f"{label} {phasor_text(parts[label])}" for label in ripple.PARTS))
+    return np.array([phasor] + [parts[label] for label in ripple.PARTS]), drift
+
+
+def phasor_text(phasor):
+    return f"{abs(phasor) * 1e6:.3f} uV at {math.degrees(np.angle(phasor)):+.0f} deg"
 
 
 def leakage(env, vlock, icp, state):
@@ -373,24 +422,30 @@ def main():
     runs = {}
     for index, offset in enumerate(LOCK_OFFSETS):
         runs[phase + offset] = lock_ripple(env, vlock, icp, phase + offset, state, f"lock{index}")
-    zero, phasor, extrapolated = ripple.zero_drift_point(runs)
+    zero, phasors, extrapolated = ripple.zero_drift_point(runs)
     if extrapolated:
         progress(f"zero drift expected with the feedback {zero * 1e12:.1f} ps after the reference")
         runs[zero] = lock_ripple(env, vlock, icp, zero, state, f"lock{len(runs)}")
-        zero, phasor, extrapolated = ripple.zero_drift_point(runs)
+        zero, phasors, extrapolated = ripple.zero_drift_point(runs)
         if extrapolated:
             progress("the zero drift lies outside the runs, extrapolating")
+    phasor, parts = phasors[0], dict(zip(ripple.PARTS, phasors[1:]))
+    ripple.check_parts(phasor, parts)
     amplitude = abs(phasor)
     progress(f"zero drift with the feedback {zero * 1e12:.1f} ps after the reference; "
-             f"vctrl fundamental at {F_REF / 1e6:.0f} MHz there {amplitude * 1e6:.3f} uV {cpu_note()}")
+             f"vctrl fundamental at {F_REF / 1e6:.0f} MHz there {phasor_text(phasor)}, parts "
+             + ", ".join(f"{label} {phasor_text(parts[label])}" for label in ripple.PARTS) + f" {cpu_note()}")
 
     # Idle pump from the settled bias cell
-    parts = leakage(env, vlock, icp, bias)
+    currents = leakage(env, vlock, icp, bias)
     measure.print_figure("ripple_uv", amplitude * 1e6)
     measure.print_figure("spur_dbc", ripple.spur_dbc(gain, amplitude, F_REF))
-    measure.print_figure("leakage_vctrl_pa", parts["vctrl"] * 1e12)
-    measure.print_figure("leakage_vint_pa", parts["vint"] * 1e12)
-    measure.print_figure("leakage_na", abs(parts["vctrl"] + parts["vint"]) * 1e9)
+    for label in ripple.PARTS:
+        measure.print_figure(f"spur_{label}_uv", abs(parts[label]) * 1e6)
+        measure.print_figure(f"spur_{label}_dbc", ripple.spur_dbc(gain, abs(parts[label]), F_REF))
+    measure.print_figure("leakage_vctrl_pa", currents["vctrl"] * 1e12)
+    measure.print_figure("leakage_vint_pa", currents["vint"] * 1e12)
+    measure.print_figure("leakage_na", abs(currents["vctrl"] + currents["vint"]) * 1e9)
     progress(f"ngspice {cpu_seconds() / 60:.1f} min CPU, {(time.monotonic() - started) / 60:.1f} min wall")
 
 

@@ -19,11 +19,17 @@ KV = oscillator.KV_DEFAULT
 WORKERS = 1
 
 # Typical-corner tuning, used only to size the time step and the run length. The two extreme
-# points are run first with wide margins, and their measured ratio to the estimate sizes the
-# other runs. Band 0 at 0.75 V and the band step are those of run h_ring/vco_tt (schematic).
+# points are run first, sized from the estimate within EXTREME_MARGINS, and their measured ratio
+# to the estimate sizes the other runs. Band 0 at 0.75 V and the band step are those of run
+# h_ring/vco_tt (schematic).
 TYPICAL_BAND0 = 400e6
 TYPICAL_BAND_STEP = 1.14
 TYPICAL_SLOPE = 0.8
+# The extreme points run at 0.66 to 1.39 times the estimate from ss_hot to ff_cold at both
+# temperature ends (scratch runs h_cpu/extremes, schematic), so one run sized within these margins
+# serves every corner. Sized for 800 MHz with wide margins, both ran twice at tt (run
+# h_cpu/vco_tt_before).
+EXTREME_MARGINS = (1.5, 0.6)
 
 
 def progress(text):
@@ -54,7 +60,8 @@ def main():
 
     # Run the slowest and the fastest point first, then size the others from their ratio
     extremes = [(BANDS[0], levels[0], KV, None), (BANDS[-1], levels[-1], KV, None)]
-    results = oscillator.run_points(env, extremes, WORKERS, report=report)
+    results = oscillator.run_points(env, extremes, WORKERS, report=report, margins=EXTREME_MARGINS,
+                                    estimate=lambda band, vctrl, kv, temp: estimate(band, vctrl))
     low, high = (results[point]["frequency"] / estimate(*point[:2]) for point in extremes)
     progress(f"this corner runs at {low:.2f} to {high:.2f} times the typical estimate")
 

@@ -197,6 +197,41 @@ corner.
 
 .. include:: characteristics.rst
 
+Jitter and reference input
+--------------------------
+
+The jitter rows are estimates, integrated from 10 kHz to 25 MHz, that the noise bench builds
+from every source of the loop at its lock point at N = 16. The ring's noise is taken through its
+impulse sensitivity function and the .noise of its devices at the cycle's bias points. The vccs
+and bias devices act as frequency noise. The pump's devices count while up and dn are on, C_prop
+adds its kT/C at each reset, and the reference buffer, the detector and the divider add the
+timing noise of their edges. Sources at the detector input reach clk_out raised by
+20·log10(N), 24 dB at N = 16, inside the loop bandwidth. The noise bench prints each source's
+part (jitter_<source>_ps) and doc/plots/phase_noise.png draws them.
+
+The estimate assumes a reference with the phase noise of a typical catalogue 50 MHz crystal
+oscillator, listed below. This is an assumed input, not a measurement of any part. With this
+profile the reference contributes about 0.16 ps. If your oscillator is noisier, add its phase
+noise plus 20·log10(N), integrated over the loop bandwidth, to the figures in the table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - 100 Hz
+     - 1 kHz
+     - 10 kHz
+     - 100 kHz
+     - 1 MHz
+     - 10 MHz and above
+   * - L(f), dBc/Hz
+     - -105
+     - -130
+     - -145
+     - -150
+     - -153
+     - -155
+
 Blocks and area
 ---------------
 

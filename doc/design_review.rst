@@ -301,3 +301,30 @@ Review of the release candidate
        the leakage row at 0.113 nA at ss_hot with either code.
      - Exists: model bench rows with cint_sel at 0 and at 1 (the worse is the row's figure,
        both printed); the spur bench's leakage with cint_sel at 0 and at 1.
+   * - M8
+     - The noise budget had the ring, the vccs and bias and C_prop kT/C, but not the pump, the
+       reference path, the detector or the divider, so the phase-noise plot had no in-band
+       floor. The vccs diodes' white noise made most of the 11.0 ps at tt, so jitter_typical
+       was met by 0.02 ps.
+     - medium
+     - The noise bench adds the pump's devices at their on-state (.noise, white noise weighted
+       by the on-time and slow noise by its square), the bias unit current into the pump, the
+       nocg buffer, the detector and the first divider cell as edge timing noise from .noise at
+       their crossings, and the crystal as an assumed profile of a typical 50 MHz crystal
+       oscillator (stated in the datasheet). Each is printed and drawn. The vccs carries twice
+       the ring's current from repeated fingers and resistor units, so its mirrors into the
+       ring are 1x and 1.43x and its noise power per unit of ring current is half.
+     - Exists: noise bench figures jitter_<source>_ps at every corner, rows jitter and
+       jitter_typical on the whole budget, doc/plots/phase_noise.png; unit tests of each
+       conversion in tests/test_noise.py.
+   * - M9
+     - The plan's spur rule was wrong by a factor of 1000 in charge: 1 nA over 20 ns gives
+       about -100 dBc, so leakage cannot make the spur.
+     - low
+     - The spur bench splits the 50 MHz fundamental of vctrl by time window into the reset
+       (pedestal), the pump pulses and the rest, and fails unless the three phasors add to the
+       total. Most of it comes from the reset window, where vctrl dips for about 0.1 ns at the
+       reset gate's edges because rsn and rsp switch 11 to 15 ps apart. The leakage row stays
+       as it is.
+     - Exists: spur bench figures spur_pedestal_uv, spur_pulse_uv and spur_rest_uv with their
+       dBc beside spur_dbc at every corner; unit tests in tests/test_ripple.py.

@@ -69,7 +69,7 @@ module filter_model (
 
       // Shorting C_prop leaves the charge of C_par and C_int on one node
       if (preset || rst) begin
-        merged = (c_par * v_ctrl + c_total * v_int) / (c_par + c_total);
+        merged = (c_par_hold * v_ctrl + c_total * v_int) / (c_par_hold + c_total);
         v_ctrl = merged;
         v_int = merged;
       end
@@ -81,19 +81,19 @@ module filter_model (
       i_ctrl = i_pump + leak_vctrl;
       if (preset) begin
         mode = PRECHARGE;
-        tau = r_vset * (c_par + c_total);
+        tau = r_vset * (c_par_hold + c_total);
         v_final = v_tap + (i_ctrl + leak_vint) * r_vset;
         slope_ctrl = 0.0;
         slope_int = 0.0;
       end else if (rst) begin
         mode = SHORTED;
-        slope_ctrl = (i_ctrl + leak_vint) / (c_par + c_total);
+        slope_ctrl = (i_ctrl + leak_vint) / (c_par_hold + c_total);
         slope_int = slope_ctrl;
       end else begin
         mode = HOLD;
-        determinant = c_par * c_total + c_par * c_prop + c_prop * c_total;
+        determinant = c_par_hold * c_total + c_par_hold * c_prop + c_prop * c_total;
         slope_ctrl = (i_ctrl * (c_total + c_prop) + c_prop * leak_vint) / determinant;
-        slope_int = (leak_vint * (c_par + c_prop) + c_prop * i_ctrl) / determinant;
+        slope_int = (leak_vint * (c_par_hold + c_prop) + c_prop * i_ctrl) / determinant;
       end
 
       vctrl = v_ctrl;

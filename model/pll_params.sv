@@ -36,6 +36,11 @@ package pll_params;
   real vctrl_start = 0.0;
   real vint_start = 0.0;
 
+  // C_par as a held pump pulse sees it, which the filter uses. The small-signal run reads
+  // about 0.1 pF less (c_par), because the amplifier's input pair follows vctrl at 100 kHz
+  // but lags a pulse by a few nanoseconds.
+  real c_par_hold = 0.9e-12;
+
   // Ladder taps as fractions of vdda, and the resistance seen from vctrl and vint together
   real tap_low = 7.0 / 18.0;
   real tap_mid = 9.0 / 18.0;
@@ -132,6 +137,7 @@ package pll_params;
     else if (name == "leak_vint") leak_vint = value;
     else if (name == "c_prop") c_prop = value;
     else if (name == "c_par") c_par = value;
+    else if (name == "c_par_hold") c_par_hold = value;
     else if (name == "c_int") c_int = value;
     else if (name == "c_int_seg") c_int_seg = value;
     else if (name == "vctrl_min") vctrl_min = value;
@@ -235,8 +241,8 @@ package pll_params;
   // Check that the tables can be interpolated
   function automatic bit tables_sound();
     bit ok;
-    ok = c_prop > 0.0 && c_par >= 0.0 && c_int > 0.0 && c_int_seg >= 0.0 && r_vset > 0.0
-        && vctrl_max > vctrl_min && vco_scale > 0.0;
+    ok = c_prop > 0.0 && c_par >= 0.0 && c_par_hold >= 0.0 && c_int > 0.0 && c_int_seg >= 0.0
+        && r_vset > 0.0 && vctrl_max > vctrl_min && vco_scale > 0.0;
     for (int point = 1; point < vco_points; point++)
       if (vco_vctrl[point] <= vco_vctrl[point - 1]) ok = 0;
     for (int temp = 1; temp < vco_temps; temp++)

@@ -10,6 +10,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 import characterise as ch  # noqa: E402
+import measure  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -237,6 +238,80 @@ def test_timing_figures_without_detector_pulses_fail():
     wave["v(up)"] = np.zeros_like(wave["time"])
     with pytest.raises(ch.CharacterisationError):
         ch.timing_figures(wave, 0.9)
+
+
+# Kick
+
+KICK_TIMING = {"t_ref_pfd": 2.2e-9, "t_rst_rise": 0.15e-9}
+KICK_CAPACITANCE = {"c_prop": 1.0e-12, "c_int": 36e-12}
+
+
+def kick_waves(charge=15e-15, c_par=0.7e-12, pedestal=0.0, lag=ch.KICK_LAG):
+    """A run without the kick and one where the model's filter takes charge at KICK_CYCLE: the
+    held step until the reset, then the merged level plus the pedestal."""
+    c_prop, c_int = KICK_CAPACITANCE["c_prop"], KICK_CAPACITANCE["c_int"]
+    time = np.arange(0, (ch.KICK_CYCLE + 2) * ch.PERIOD, 5e-12)
+    edges = np.arange(ch.KICK_CYCLE + 2) * ch.PERIOD + 2.3e-9
+    base = 0.9 - 1e-4 * np.exp(-time / 30e-9)
+    still = {"time": time, "v(vctrl)": base + 2e-3, "v(vint)": base.copy(),
+             "v(ref_pfd)": pulse(time, edges, edges + ch.PERIOD / 2)}
+    kick = {name: value.copy() for name, value in still.items()}
+    determinant = c_par * c_int + c_par * c_prop + c_prop * c_int
+    held = charge * (c_int + c_prop) / determinant, charge * c_prop / determinant
+    merged = charge / (c_par + c_int)
+    pulse_end = edges[ch.KICK_CYCLE] + lag + 0.3e-9
+    reset = edges[ch.KICK_CYCLE + 1] - 2.2e-9 + 0.15e-9
+    during = (time >= pulse_end) & (time < reset)
+    after = time >= reset + 0.5e-9
+    kick["v(vctrl)"][during] += held[0]
+    kick["v(vint)"][during] += held[1]
+    kick["v(vctrl)"][after] += merged + pedestal * (held[0] - held[1])
+    kick["v(vint)"][after] += merged
+    return kick, still
+
+
+def test_kick_figures_known_answer():
+    kick, still = kick_waves()
+    result, info = ch.kick_figures(kick, still, 0.9, KICK_TIMING, KICK_CAPACITANCE)
+    assert result["c_par_hold"] == pytest.approx(0.7e-12, rel=1e-6)
+    assert info["kick_charge_fc"] == pytest.approx(15.0, rel=1e-6)
+    assert info["kick_pedestal"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_kick_figures_pedestal_and_a_larger_capacitance():
+    kick, still = kick_waves(charge=20e-15, c_par=1.4e-12, pedestal=-0.15)
+    result, info = ch.kick_figures(kick, still, 0.9, KICK_TIMING, KICK_CAPACITANCE)
+    assert result["c_par_hold"] == pytest.approx(1.4e-12, rel=1e-6)
+    assert info["kick_pedestal"] == pytest.approx(-0.15, rel=1e-6)
+
+
+def test_kick_figures_without_a_kick_fail():
+    _, still = kick_waves()
+    with pytest.raises(ch.CharacterisationError):
+        ch.kick_figures(still, still, 0.9, KICK_TIMING, KICK_CAPACITANCE)
+
+
+def test_kick_figures_swapped_runs_fail():
+    kick, still = kick_waves()
+    with pytest.raises(ch.CharacterisationError):
+        ch.kick_figures(still, kick, 0.9, KICK_TIMING, KICK_CAPACITANCE)
+
+
+def test_kick_figures_short_record_fails():
+    kick, still = kick_waves()
+    keep = kick["time"] < (ch.KICK_CYCLE + 0.5) * ch.PERIOD
+    kick = {name: value[keep] for name, value in kick.items()}
+    with pytest.raises((ch.CharacterisationError, measure.MeasurementError)):
+        ch.kick_figures(kick, still, 0.9, KICK_TIMING, KICK_CAPACITANCE)
+
+
+def test_kick_deck_runs_both_schedules_in_one_session(tmp_path):
+    env = {"header": "header.spice", "netlist": "cells.spice", "vdd": 1.8}
+    deck = ch.kick_deck(env, tmp_path, KICK_TIMING, {"gate": 0.9})
+    assert deck.count("\ntran ") == 2 and "alter @vfbsrc[pwl]" in deck
+    assert deck.index("still.dat") < deck.index("alter @vfbsrc") < deck.index("kick.dat")
+    assert "v(xbias.gate)=0.9" in deck
+    assert "vc_icp0 c_icp0 0 dc 1.8" in deck and "vc_icp2 c_icp2 0 dc 0" in deck
 
 
 # Oscillator tables

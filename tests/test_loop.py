@@ -154,3 +154,31 @@ def test_codes_from_table_need_one_temperature():
     params["vco_temps"] = 3
     with pytest.raises(measure.MeasurementError):
         loop.codes_from_table(params)
+
+
+def patterned_edges(frequency, periods, swing=1e-3, start=30.2e-9):
+    """Output edges whose periods follow the divider's pattern, +swing and -swing in turn, around
+    1/frequency."""
+    steps = [(1 + swing * (-1) ** index) / frequency for index in range(periods)]
+    return start + np.concatenate(([0.0], np.cumsum(steps)))
+
+
+def test_whole_cycles_frequency_cancels_the_divider_pattern():
+    outputs = patterned_edges(800.4e6, 2 * loop.DIVIDE + 5)
+    assert loop.whole_cycles_frequency(outputs, 30e-9) == pytest.approx(800.4e6, rel=1e-9)
+    assert measure.frequency(outputs) != pytest.approx(800.4e6, rel=1e-5)
+
+
+def test_whole_cycles_frequency_ends_at_the_window_end():
+    slow = patterned_edges(799e6, loop.DIVIDE, swing=0.0)
+    fast = slow[-1] + np.arange(1, 3 * loop.DIVIDE) / 801e6
+    outputs = np.concatenate((slow, fast))
+    assert loop.whole_cycles_frequency(outputs, 30e-9, slow[-1]) == pytest.approx(799e6, rel=1e-9)
+    assert loop.whole_cycles_frequency(outputs, slow[-1]) == pytest.approx(801e6, rel=1e-9)
+
+
+def test_whole_cycles_frequency_under_one_divider_cycle_fails():
+    with pytest.raises(measure.MeasurementError):
+        loop.whole_cycles_frequency(patterned_edges(800e6, loop.DIVIDE - 1), 30e-9)
+    with pytest.raises(measure.MeasurementError):
+        loop.whole_cycles_frequency(patterned_edges(800e6, 40), 80e-9)

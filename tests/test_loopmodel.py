@@ -256,6 +256,22 @@ def test_trimmed_loop_at_both_cint_sel_codes():
     assert wide["phase_margin_deg"] > narrow["phase_margin_deg"]
 
 
+def test_trimmed_loop_takes_the_held_capacitance():
+    params = target_params()
+    tuning = loopmodel.Tuning(params)
+    vctrl = tuning.vctrl_for(4, 14 * loopmodel.F_REF)
+    figures = loopmodel.trimmed_loop(tuning, params, 14, 4, 3, vctrl)
+    held = loopmodel.loop_figures(figures["i_cp"], figures["kvco"], 14, 1.0e-12, 0.45e-12, 36e-12,
+                                  loopmodel.hold_time(params))
+    small_signal = loopmodel.loop_figures(figures["i_cp"], figures["kvco"], 14, 1.0e-12, 0.3e-12, 36e-12,
+                                          loopmodel.hold_time(params))
+    assert figures["phase_margin_deg"] == pytest.approx(held["phase_margin_deg"], rel=1e-12)
+    assert figures["phase_margin_deg"] != pytest.approx(small_signal["phase_margin_deg"], rel=1e-3)
+    del params["c_par_hold"]
+    with pytest.raises(loopmodel.LoopError):
+        loopmodel.trimmed_loop(tuning, params, 14, 4, 3, vctrl)
+
+
 @pytest.mark.parametrize("case", ["no_resistance", "no_segment", "bad_code"])
 def test_trimmed_loop_missing_input_fails(case):
     params = target_params()
@@ -348,8 +364,8 @@ def test_half_band_scales_refuse_falling_bands():
 
 def target_params():
     params = table_params()
-    params.update({"t_ref_pfd": 2.0e-9, "t_rst_rise": 0.1e-9, "c_prop": 1.0e-12, "c_par": 0.45e-12,
-                   "c_int": 36e-12, "c_int_seg": 12e-12})
+    params.update({"t_ref_pfd": 2.0e-9, "t_rst_rise": 0.1e-9, "c_prop": 1.0e-12, "c_par": 0.3e-12,
+                   "c_par_hold": 0.45e-12, "c_int": 36e-12, "c_int_seg": 12e-12})
     for code in range(8):
         params[f"i_up[{code}]"] = params[f"i_dn[{code}]"] = (4 + code) * 2.86e-6
     return params

@@ -44,13 +44,48 @@ def test_analyse_reads_frequency_duty_and_currents(tmp_path):
 
 
 def test_analyse_asks_for_a_longer_run(tmp_path):
-    print("a run that ends after six cycles")
+    print("a run that ends as many cycles after its settling time as are read, one rise short")
     path = tmp_path / "run.dat"
     step = 1 / (50 * 500e6)
-    write_run(path, 500e6, 50, oscillator.SKIP + 6 / 500e6, step)
+    write_run(path, 500e6, 50, oscillator.SKIP + oscillator.CYCLES / 500e6, step)
     result, seen = oscillator.analyse(path, VDD, step)
     assert result is None
     assert seen == pytest.approx(500e6, rel=1e-5)
+
+
+def test_analyse_reads_only_after_the_settling_time(tmp_path):
+    print("a ring 2 % fast for its first 30 ns, read after 20 and after 30 ns")
+    path = tmp_path / "run.dat"
+    step = 1 / (50 * 500e6)
+    time = np.arange(0.0, 45e-9, step)
+    phase = np.where(time < 30e-9, 1.02 * time * 500e6, 1.02 * 30e-9 * 500e6 + (time - 30e-9) * 500e6)
+    ph0 = VDD / 2 * (1 - np.cos(2 * np.pi * phase))
+    with open(path, "w") as handle:
+        handle.write(" ".join(["time"] + oscillator.COLUMNS) + "\n")
+        clock = np.where(phase % 1.0 < 0.5, VDD, 0.0)
+        for row in zip(time, clock, ph0, *[np.zeros_like(time)] * 6):
+            handle.write(" ".join(f"{value:.9e}" for value in row) + "\n")
+    settled, _ = oscillator.analyse(path, VDD, step, 30e-9)
+    early, _ = oscillator.analyse(path, VDD, step, 20e-9)
+    assert settled["frequency"] == pytest.approx(500e6, rel=1e-5)
+    assert early["frequency"] > 500e6 * 1.005
+
+
+def test_sizing_settles_for_a_time_or_a_number_of_cycles():
+    print("runs sized for 300 MHz and 1 GHz at 0.6, 0.9 and 1.2 V")
+    slow = oscillator.TIGHT_MARGINS[1]
+    fast = oscillator.TIGHT_MARGINS[0]
+    cases = ((1e9, 1.2, oscillator.SKIP), (1e9, 0.6, oscillator.SLOW_SKIP),
+             (1e9, 0.9, (oscillator.SKIP + oscillator.SLOW_SKIP) / 2), (1e9, 1.5, oscillator.SKIP),
+             (300e6, 1.2, oscillator.SETTLE_CYCLES / (slow * 300e6)))
+    for expected, vctrl, skip in cases:
+        step, stop, settle = oscillator.sizing(expected, oscillator.TIGHT_MARGINS, vctrl)
+        assert settle == pytest.approx(skip)
+        assert step == pytest.approx(1 / (oscillator.STEPS_PER_CYCLE * fast * expected))
+        # the slowest expected ring still shows the cycles that the reading needs
+        assert (stop - settle) * slow * expected == pytest.approx(oscillator.CYCLES + 1.5)
+    assert oscillator.SLOW_SKIP > oscillator.SKIP
+    assert oscillator.sizing(300e6, oscillator.TIGHT_MARGINS)[2] > 30e-9
 
 
 def test_analyse_asks_for_a_finer_run(tmp_path):
@@ -89,11 +124,11 @@ def test_run_points_groups_the_levels_of_a_band(monkeypatch, tmp_path):
     print("four points of two bands")
     calls = []
 
-    def series(env, folder, band, kv, temp, levels):
+    def series(env, folder, band, kv, temp, levels, margins=None):
         calls.append(("series", band, [level for level, _ in levels]))
         return {level: {"frequency": band * 1e9 + level} for level, _ in levels}
 
-    def single(env, folder, band, vctrl, kv=2, temp=None, expected=None):
+    def single(env, folder, band, vctrl, kv=2, temp=None, expected=None, margins=None):
         calls.append(("point", band, [vctrl]))
         return {"frequency": band * 1e9 + vctrl}
 
@@ -106,3 +141,25 @@ def test_run_points_groups_the_levels_of_a_band(monkeypatch, tmp_path):
     for point in points:
         assert results[point]["frequency"] == point[0] * 1e9 + point[1]
     assert list(results) == points
+
+
+def test_run_point_sizes_its_first_run_within_the_given_margins(monkeypatch, tmp_path):
+    print("a lone point expected at 400 MHz within 1.5 and 0.6")
+    runs = []
+
+    def fake_run(deck, folder, name):
+        runs.append(deck)
+
+    def fake_analyse(data, vdd, step, skip):
+        return {"frequency": 400e6, "duty": 50.0, "currents": {}, "steps": 50.0}, 400e6
+
+    monkeypatch.setattr(oscillator.spicerun, "run", fake_run)
+    monkeypatch.setattr(oscillator, "analyse", fake_analyse)
+    monkeypatch.setattr(oscillator, "deck", lambda env, header, band, vctrl, kv, step, stop, data:
+                        f"tran {step:.4e} {stop:.4e}")
+    env = {"vdd": VDD, "header": "h", "netlist": "n"}
+    oscillator.run_point(env, tmp_path, 0, 0.6, expected=400e6, margins=(1.5, 0.6))
+    oscillator.run_point(env, tmp_path, 0, 0.6, expected=400e6)
+    wide, tight = (oscillator.sizing(400e6, margins, 0.6)
+                   for margins in ((1.5, 0.6), oscillator.TIGHT_MARGINS))
+    assert runs == [f"tran {wide[0]:.4e} {wide[1]:.4e}", f"tran {tight[0]:.4e} {tight[1]:.4e}"]

@@ -32,10 +32,11 @@ def test_schedule_leaves_the_settling_cycles_of_each_change():
     segments, _ = pump.schedule()
     assert segments[0][3] == pump.BIAS_CYCLES
     for previous, segment in zip(segments, segments[1:]):
+        # the first phase of a case settles in the last cycles of its change
         if segment[0] != previous[0]:
-            expected = pump.STEP_CYCLES
+            expected = pump.STEP_CYCLES - pump.SETTLE_CYCLES
         elif segment[1] != previous[1]:
-            expected = pump.CODE_CYCLES
+            expected = pump.CODE_CYCLES - pump.SETTLE_CYCLES
         else:
             expected = 0
         assert segment[3] - previous[3] - LENGTH == expected
@@ -50,8 +51,9 @@ def test_changes_come_in_the_quiet_time_before_their_cycles():
     for time, vctrl, icp in changes[1:]:
         assert time % PERIOD == pytest.approx(pump.WINDOW_OFFSET)
         first = next(segment[3] for segment in segments if segment[:2] == (vctrl, icp))
+        measured = first + pump.SETTLE_CYCLES
         cycles = pump.STEP_CYCLES if vctrl != previous[1] else pump.CODE_CYCLES
-        assert first * PERIOD - time == pytest.approx(cycles * PERIOD + PERIOD - pump.WINDOW_OFFSET)
+        assert measured * PERIOD - time == pytest.approx(cycles * PERIOD + PERIOD - pump.WINDOW_OFFSET)
         if vctrl != previous[1]:
             assert icp == pump.ICP_CODES[0]
         previous = (time, vctrl, icp)

@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import loop  # noqa: E402
 import measure  # noqa: E402
 import ripple  # noqa: E402
+import spur  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 F_REF = 50e6
@@ -243,3 +244,169 @@ def test_zero_drift_point_extrapolates_from_the_least_drift():
 def test_zero_drift_point_of_one_run_fails():
     with pytest.raises(measure.MeasurementError, match="two runs"):
         ripple.zero_drift_point({2e-9: (1e-4 + 0j, 1e-6)})
+
+
+# Spur parts by time window
+
+PERIOD = 1 / F_REF
+OMEGA = 2 * math.pi * F_REF
+VDD = 1.8
+
+
+def pulse_train(cycles, edges, rise=1e-12):
+    """Breakpoints of a wave that steps by each (time in the cycle, step) once a cycle, starting at 0."""
+    time, value, level = [0.0], [0.0], 0.0
+    for cycle in range(cycles):
+        for offset, step in edges:
+            middle = cycle * PERIOD + offset
+            time += [middle - rise / 2, middle + rise / 2]
+            value += [level, level + step]
+            level += step
+    time.append(cycles * PERIOD)
+    value.append(level)
+    return np.array(time), np.array(value)
+
+
+def lock_record(cycles=6, reset=(0.2e-9, 0.7e-9), pulse=(2.0e-9, 2.4e-9), steps=((0.5e-9, 1e-3), (2.2e-9, -1e-3))):
+    """Record of a lock run on one time scale: vctrl steps, rst, rstb, up and dn once a cycle."""
+    waves = {
+        "v(vctrl)": pulse_train(cycles, steps),
+        "v(rst)": pulse_train(cycles, ((reset[0], VDD), (reset[1], -VDD)), rise=50e-12),
+        "v(up)": pulse_train(cycles, ((pulse[0], VDD), (pulse[1], -VDD)), rise=50e-12),
+        "v(dn)": pulse_train(cycles, ((pulse[0] + 0.05e-9, VDD), (pulse[1], -VDD)), rise=50e-12),
+        "v(ref_pfd)": pulse_train(cycles, ((pulse[0] - 0.5e-9, VDD), (pulse[0] + 9.5e-9, -VDD)), rise=50e-12),
+        "v(fb_clk)": pulse_train(cycles, ((pulse[0] - 0.45e-9, VDD), (pulse[0] + 9.55e-9, -VDD)), rise=50e-12),
+    }
+    time = np.unique(np.concatenate([wave[0] for wave in waves.values()]))
+    record = {"time": time}
+    for name, (breaks, values) in waves.items():
+        record[name] = np.interp(time, breaks, values) + (0.9 if name == "v(vctrl)" else 0.0)
+    record["v(rstb)"] = VDD - record["v(rst)"]
+    return record
+
+
+def spur_windows(record):
+    return spur.spur_windows(record, VDD)
+
+
+def step_phasor(step, offset):
+    """Part of the fundamental from one step a cycle at offset in the cycle."""
+    return 2 * step * np.exp(-1j * OMEGA * offset) / (1j * OMEGA * PERIOD)
+
+
+def test_split_of_known_steps():
+    record = lock_record()
+    total, parts = ripple.split_fundamental(record["time"], record["v(vctrl)"], F_REF, 2 * PERIOD, 3,
+                                            spur_windows(record), 0.0)
+    assert parts["pedestal"] == pytest.approx(step_phasor(1e-3, 0.5e-9), rel=1e-6)
+    assert parts["pulse"] == pytest.approx(step_phasor(-1e-3, 2.2e-9), rel=1e-6)
+    assert abs(parts["rest"]) < 1e-10
+    # a 1 mV pulse held 1.7 ns
+    expected = 2e-3 * (np.exp(-1j * OMEGA * 0.5e-9) - np.exp(-1j * OMEGA * 2.2e-9)) / (1j * OMEGA * PERIOD)
+    assert total == pytest.approx(expected, rel=1e-4)
+    assert sum(parts.values()) == pytest.approx(total, rel=1e-4)
+
+
+def test_bench_windows_follow_the_drives():
+    # drives pass the level this far from the middles of their 50 ps edges
+    lead = (0.5 - spur.DRIVE_LEVEL) * 50e-12
+    windows = spur_windows(lock_record())
+    first = [window for window in windows if window[0] < PERIOD]
+    assert [label for _, _, label in first] == ["pedestal", "pulse"]
+    (reset_begin, reset_end, _), (pulse_begin, pulse_end, _) = first
+    assert reset_begin == pytest.approx(0.2e-9 - lead, abs=1e-15)
+    # the pulse window opens with the earlier detector input and cuts the reset's settling short
+    assert pulse_begin == pytest.approx(1.5e-9 - lead, abs=1e-15)
+    assert reset_end == pulse_begin
+    assert pulse_end == pytest.approx(2.4e-9 + lead + spur.SETTLE, abs=1e-15)
+
+
+def test_settling_stops_at_the_next_window():
+    windows = ripple.split_windows([(0.2e-9, 0.7e-9), (20.2e-9, 20.7e-9)], [(2.0e-9, 2.3e-9), (2.1e-9, 2.4e-9)], 1.5e-9)
+    assert windows == [(0.2e-9, 2.0e-9, "pedestal"), (2.0e-9, 3.9e-9, "pulse"), (20.2e-9, 22.2e-9, "pedestal")]
+
+
+def test_parts_add_to_the_total_with_ripple_and_drift():
+    record = lock_record()
+    time = record["time"]
+    dense = np.union1d(time, np.linspace(0, time[-1], 30001))
+    vctrl = np.interp(dense, time, record["v(vctrl)"]) + 2e-4 * np.sin(OMEGA * dense + 0.4)
+    windows = spur_windows(record)
+    total, parts = ripple.split_fundamental(dense, vctrl, F_REF, 2 * PERIOD, 3, windows, 0.0)
+    assert sum(parts.values()) == pytest.approx(total, abs=1e-3 * abs(total))
+    # the sine's slope is shared by the windows in proportion to their time
+    assert abs(parts["rest"]) == pytest.approx(2e-4, rel=0.3)
+
+    # a drift taken off leaves every part as it was
+    drift = 5e-6
+    drifting = vctrl + drift * F_REF * dense
+    total_drift, parts_drift = ripple.split_fundamental(dense, drifting, F_REF, 2 * PERIOD, 3, windows, drift)
+    assert total_drift == pytest.approx(total, abs=1e-9)
+    for label in ripple.PARTS:
+        assert parts_drift[label] == pytest.approx(parts[label], abs=1e-9)
+
+
+def test_parts_of_an_unsettled_record_keep_its_end_step():
+    # vctrl 20 uV higher at the end of each cycle, the drift not taken off
+    record = lock_record(steps=((0.5e-9, 1e-3), (2.2e-9, -0.98e-3)))
+    total, parts = ripple.split_fundamental(record["time"], record["v(vctrl)"], F_REF, 2 * PERIOD, 3,
+                                            spur_windows(record), 0.0)
+    assert sum(parts.values()) == pytest.approx(total, abs=1e-3 * abs(total))
+    assert abs(parts["rest"]) > 1e-6
+
+
+def test_windows_that_overlap_fail():
+    with pytest.raises(measure.MeasurementError, match="overlaps"):
+        ripple.split_windows([(0.2e-9, 0.7e-9)], [(0.6e-9, 1.0e-9)], 1e-9)
+
+
+def test_split_without_a_reset_in_a_cycle_fails():
+    record = lock_record()
+    windows = [window for window in spur_windows(record) if not (window[2] == "pedestal"
+                                                                 and 3 * PERIOD <= window[0] < 4 * PERIOD)]
+    with pytest.raises(measure.MeasurementError, match="cycle 1 .* 0 pedestal windows"):
+        ripple.split_fundamental(record["time"], record["v(vctrl)"], F_REF, 2 * PERIOD, 3, windows, 0.0)
+
+
+def test_split_of_a_garbled_record_fails():
+    record = lock_record()
+    windows = spur_windows(record)
+    time, vctrl = record["time"].copy(), record["v(vctrl)"].copy()
+    repeated = time.copy()
+    repeated[40] = repeated[39]
+    with pytest.raises(measure.MeasurementError, match="does not increase"):
+        ripple.split_fundamental(repeated, vctrl, F_REF, 2 * PERIOD, 3, windows, 0.0)
+    vctrl[40] = math.nan
+    with pytest.raises(measure.MeasurementError, match="nan"):
+        ripple.split_fundamental(time, vctrl, F_REF, 2 * PERIOD, 3, windows, 0.0)
+    with pytest.raises(measure.MeasurementError, match="one length"):
+        ripple.split_fundamental(time, record["v(vctrl)"][:-1], F_REF, 2 * PERIOD, 3, windows, 0.0)
+
+
+def test_split_of_a_short_record_fails():
+    record = lock_record(cycles=4)
+    with pytest.raises(measure.MeasurementError, match="outside the record"):
+        ripple.split_fundamental(record["time"], record["v(vctrl)"], F_REF, 2 * PERIOD, 3, spur_windows(record), 0.0)
+    with pytest.raises(measure.MeasurementError, match="two whole cycles"):
+        ripple.split_fundamental(record["time"], record["v(vctrl)"], F_REF, 2 * PERIOD, 1, spur_windows(record), 0.0)
+
+
+def test_parts_that_miss_the_total_fail():
+    parts = {"pedestal": 3e-4 + 0j, "pulse": -1e-4 + 0j, "rest": 1e-6 + 0j}
+    ripple.check_parts(2.01e-4 + 0j, parts)
+    with pytest.raises(measure.MeasurementError, match="apart"):
+        ripple.check_parts(2.1e-4 + 0j, parts)
+
+
+def test_high_spans_close_at_the_record_ends():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0, 5.0])
+    value = np.array([1.0, 1.0, 0.0, 0.0, 1.0, 1.0])
+    assert ripple.high_spans(time, value, 0.5) == [(0.0, 1.5), (3.5, 5.0)]
+
+
+def test_zero_drift_point_takes_parts_at_the_same_weight():
+    runs = {0.0: (np.array([1e-4, 3e-4, -2e-4, 0.0]), -1e-6), 1.0: (np.array([3e-4, 3e-4, 0.0, 0.0]), 3e-6)}
+    _, phasors, extrapolated = ripple.zero_drift_point(runs)
+    assert not extrapolated
+    assert np.allclose(phasors, [1.5e-4, 3e-4, -1.5e-4, 0.0], rtol=0, atol=1e-12)
+    assert phasors[1:].sum() == pytest.approx(phasors[0])

@@ -1,5 +1,6 @@
 """Tests of the loop-gain fit to step responses."""
 
+import math
 import sys
 from pathlib import Path
 
@@ -193,3 +194,47 @@ def test_short_fit_needs_its_least_cycles():
         stepfit.fit(errors, stepfit.SHORT_CYCLES)
     with pytest.raises(measure.MeasurementError):
         stepfit.fit(stepfit.simulate(0.12, 0.94, 20, 1.25e-9))
+
+
+def loop_with_damping(zeta, natural=0.2):
+    """Gain and zero of the sampled loop whose poles are exp(s T) of a continuous loop with
+    damping zeta and natural frequency natural / T."""
+    poles = np.roots([1.0, 2 * zeta * natural, natural ** 2]).astype(complex)
+    z = np.exp(poles)
+    gain = float((2 - (z[0] + z[1])).real)
+    return gain, float(((1 - z[0] * z[1]) / gain).real)
+
+
+@pytest.mark.parametrize("zeta", [0.45, 0.7, 1.6])
+def test_damping_of_a_known_loop(zeta):
+    gain, zero = loop_with_damping(zeta)
+    assert stepfit.damping(gain, zero) == pytest.approx(zeta, rel=1e-9)
+
+
+def test_damping_of_the_typical_settling_fit():
+    # Gain 0.1108 and zero 0.9374 map to s = (-0.0376 +- 0.0452j) / T
+    assert stepfit.damping(0.1108, 0.9374) == pytest.approx(0.641, abs=0.001)
+
+
+def test_damping_falls_as_the_zero_falls():
+    assert stepfit.damping(0.11, 0.93) < stepfit.damping(0.11, 0.95)
+
+
+def test_damping_difference_in_both_orders():
+    low, high = ({"gain": gain, "zero": zero} for gain, zero in (loop_with_damping(0.6), loop_with_damping(0.75)))
+    assert stepfit.damping_error_pct(high, low) == pytest.approx(25.0, rel=1e-6)
+    assert stepfit.damping_error_pct(low, high) == pytest.approx(20.0, rel=1e-6)
+
+
+@pytest.mark.parametrize("gain, zero", [(2.5, 0.9), (0.1, 1.0), (0.1, -0.2), (-0.1, 0.9), (math.nan, 0.9),
+                                        (1.9, 0.9)])
+def test_damping_of_a_bad_loop_fails(gain, zero):
+    with pytest.raises(measure.MeasurementError):
+        stepfit.damping(gain, zero)
+
+
+def test_damping_of_a_bad_fit_fails():
+    generator = np.random.default_rng(3)
+    with pytest.raises(measure.MeasurementError):
+        result = stepfit.fit(1e-9 * generator.normal(size=60))
+        stepfit.damping(result["gain"], result["zero"])

@@ -56,6 +56,17 @@ CHARGE_CAPACITANCE = 1e-12
 TIMING_CYCLES = 4
 TIMING_OFFSETS = (3.0e-9, 1.0e-9)
 
+# Kick run: fb_clk meets ref_pfd every cycle and lags by KICK_LAG once, at KICK_CYCLE, and a
+# run without the lag is the baseline. The run stops while the cycle after still holds.
+# The charge per nanosecond of lag is not constant (1.2 times I_up at 0.3 ns, 0.8 times at 1 ns,
+# tt, icp 3), which the model does not carry; 1 ns is a typical lag of the loop's first cycles.
+KICK_CYCLE = 2
+KICK_LAG = 1.0e-9
+KICK_CODE = 3
+KICK_SETTLE = 0.5e-9
+KICK_MARGIN = 0.2e-9
+KICK_READ = 10e-9
+
 AC_FREQUENCY = 1e5
 AC_LEVELS = (0.75, 0.9, 1.05)
 # The segment's switch is read at 10 MHz, where its resistance is a few tenths of the
@@ -258,7 +269,7 @@ def bias_deck(env, folder):
               "xbias vdda 0 pd phi1 phi2 ib_cp ib_ugb ib_vccs bias"]
     lines += bias_loads() + static_controls(vdd, {"pd": 0})
     probes = " ".join(f"v(xbias.{node})" for node in BIAS_NODES)
-    lines += [".control", "set num_threads=1", "option method=trap",
+    lines += [".control", "set num_threads=1", "option method=trap", "option klu",
               f"tran 20p {BIAS_CYCLES * PERIOD:.6e} 0 1n", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {Path(folder) / 'bias.dat'} {probes}", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -332,7 +343,7 @@ def pump_deck(env, folder, cases=None, start=None, idle=IDLE_CYCLES):
     if start:
         lines.append(".ic " + " ".join(f"v(xbias.{node})={value:.6g}" for node, value in start.items()))
     stop = total * PERIOD + SWITCH_OFFSET
-    lines += [".control", "set num_threads=1", "option method=trap",
+    lines += [".control", "set num_threads=1", "option method=trap", "option klu",
               f"tran 20p {stop:.6e} {record:.6e} 1n",
               f"let q_ctrl = {CHARGE_CAPACITANCE:g} * v(qctl)", "set wr_singlescale", "set wr_vecnames",
               f"wrdata {Path(folder) / 'pump.dat'} q_ctrl v(ib_cp)", ".endc", ".end"]
@@ -375,12 +386,13 @@ def settling_drift(time, level, settle=STARTED_SETTLE_CYCLES, check=IB_CP_CHECK_
     return float(last - earlier)
 
 
-def measure_pump(env, folder, slopes=False, codes=None):
+def measure_pump(env, folder, slopes=False, codes=None, start=None):
     """Steady current of each code, or of the codes given, with each switch held on, and with
-    slopes its change at the ends of the linear range for one code."""
+    slopes its change at the ends of the linear range for one code. start, from settled_bias,
+    saves the run of the bias alone."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    start = settled_bias(env, folder)
+    start = start or settled_bias(env, folder)
     cases = pump_cases(slopes, codes)
     segments, _ = pump_schedule(cases, STARTED_SETTLE_CYCLES, STARTED_IDLE_CYCLES)
     spicerun.run(pump_deck(env, folder, cases, start, STARTED_IDLE_CYCLES), folder, "pump")
@@ -426,7 +438,8 @@ def timing_deck(env, folder):
     # A step limit of 20 ps on every step cost twice the time of trtol=1 with 500 ps, which
     # keeps the steps short only around the edges; both read the delays within 2.4 ps of a
     # 10 ps limit (runs h_model/timing_exp and timing_exp2, extracted pump, tt).
-    lines += [".control", "set num_threads=1", "option method=trap trtol=1", f"tran 20p {stop:.6e} 0 500p",
+    lines += [".control", "set num_threads=1", "option method=trap trtol=1", "option klu",
+              f"tran 20p {stop:.6e} 0 500p",
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata {Path(folder) / 'timing.dat'} v(ref_clk) v(ref_pfd) v(rst) v(fb_clk) v(up) v(dn)",
               ".endc", ".end"]
@@ -577,6 +590,91 @@ def measure_capacitance(env, folder, levels=AC_LEVELS):
     info["r_int_seg_ohm"] = resistance
     info["f_int_seg_zero_mhz"] = 1 / (2 * math.pi * resistance * result["c_int_seg"]) / 1e6
     return result, info
+
+
+# Held step and reset pedestal of one pump pulse
+
+def kick_deck(env, folder, timing, start):
+    """Detector, pump and filter with its loads on the running reference, with fb_clk from a
+    source that meets ref_pfd every cycle (still.dat), then again with the source changed to
+    lag by KICK_LAG at KICK_CYCLE (kick.dat). One ngspice session runs both, because reading
+    the models takes longer than either transient."""
+    vdd = env["vdd"]
+    lines = deck_head(env, "Pump kick") + reference_clock(vdd) + core_blocks()
+    lines += static_controls(vdd, {"pd": 0, "en": 1, "pre_en": 0, "pre_sel0": 0, "pre_sel1": 0, "kv0": 0, "kv1": 1,
+                                   "cint_sel": 0, **{f"icp{bit}": (KICK_CODE >> bit) & 1 for bit in range(3)}})
+
+    # The buffer inverts, so the source falls where fb_clk is to rise
+    def feedback(lag):
+        points = [(0.0, vdd)]
+        for cycle in range(KICK_CYCLE + 2):
+            rise = cycle * PERIOD + timing["t_ref_pfd"] + (lag if cycle == KICK_CYCLE else 0.0)
+            points += [(rise - EDGE, vdd), (rise, 0.0), (rise + PERIOD / 3, 0.0), (rise + PERIOD / 3 + EDGE, vdd)]
+        return points
+
+    lines += [f"vfbsrc fbsrc 0 {pwl(feedback(0.0))}", "xfbbuf vdda 0 fbsrc fb_clk clock_buffer", "cfb fb_clk 0 10f"]
+    lines.append(".ic " + " ".join(f"v(xbias.{node})={value:.6g}" for node, value in start.items())
+                 + f" v(vctrl)={MIDDLE} v(vint)={MIDDLE}")
+    stop = (KICK_CYCLE + 1) * PERIOD + timing["t_ref_pfd"] + KICK_READ + KICK_SETTLE
+    run = f"tran 20p {stop:.6e} 0 200p"
+    probes = "v(vctrl) v(vint) v(ref_pfd)"
+    kick = " ".join(f"{t:.9e} {v:.6g}" for t, v in feedback(KICK_LAG))
+    lines += [".options method=trap klu", ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+              run, f"wrdata {Path(folder) / 'still.dat'} {probes}", f"alter @vfbsrc[pwl] = [ {kick} ]", run,
+              f"wrdata {Path(folder) / 'kick.dat'} {probes}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def kick_figures(wave, still, half, timing, capacitance):
+    """C_par as the held step shows it, from one kick against the same cycles of a run without
+    it (still), so that the start's own settling cancels.
+
+    The model holds a charge Q on vctrl as Q/(C_par + C_s), C_s being C_prop in series with
+    C_int, and leaves Q/(C_par + C_int) after the reset, so the held step and the level after
+    the reset give Q and C_par. Each level is the mean over a cycle's hold, clear of the
+    pulse and of the reset. The pedestal, the difference of vctrl and vint in the next hold
+    over the difference that was held, is given for information.
+    """
+    time = wave["time"]
+    reference = measure.crossings(time, wave["v(ref_pfd)"], half, "rise")
+    reference = reference[reference > 0.5 * PERIOD]
+    if len(reference) < KICK_CYCLE + 1:
+        raise CharacterisationError(f"the kick run shows {len(reference)} ref_pfd edges")
+    hold_end = PERIOD - timing["t_ref_pfd"] + timing["t_rst_rise"] - KICK_MARGIN
+
+    def hold(run, cycle, name):
+        edge = reference[cycle - 1]
+        end = edge + (KICK_READ if cycle == KICK_CYCLE + 1 else hold_end)
+        return measure.average(run["time"], run[name], edge + KICK_LAG + KICK_SETTLE, end)
+
+    def change(cycle, name):
+        return hold(wave, cycle, name) - hold(still, cycle, name)
+
+    step, step_int = change(KICK_CYCLE, "v(vctrl)"), change(KICK_CYCLE, "v(vint)")
+    after, after_int = change(KICK_CYCLE + 1, "v(vctrl)"), change(KICK_CYCLE + 1, "v(vint)")
+    if not (step > 10 * after_int > 0 and step > step_int):
+        raise CharacterisationError(f"the kick held {step * 1e3:.3f} mV on vctrl and left {after_int * 1e3:.3f} mV "
+                                    "on vint, not a pump pulse")
+    c_prop, c_int = capacitance["c_prop"], capacitance["c_int"]
+    series = c_prop * c_int / (c_prop + c_int)
+    charge = (c_int - series) / (1 / after_int - 1 / step)
+    c_par_hold = charge / step - series
+    pedestal = (after - after_int) / (step - step_int)
+    if not (c_par_hold > 0 and math.isfinite(pedestal)):
+        raise CharacterisationError(f"the kick gives C_par {c_par_hold!r} F and a pedestal of {pedestal!r}")
+    info = {"kick_charge_fc": charge * 1e15, "kick_step_mv": step * 1e3, "kick_after_mv": after_int * 1e3,
+            "kick_pedestal": pedestal}
+    return {"c_par_hold": c_par_hold}, info
+
+
+def measure_kick(env, folder, timing, capacitance, start=None):
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    start = start or settled_bias(env, folder)
+    spicerun.run(kick_deck(env, folder, timing, start), folder, "kick")
+    waves = [measure.read_wrdata(folder / f"{name}.dat", ["v(vctrl)", "v(vint)", "v(ref_pfd)"])
+             for name in ("kick", "still")]
+    return kick_figures(*waves, env["vdd"] / 2, timing, capacitance)
 
 
 # Ladder taps
@@ -856,7 +954,8 @@ def characterise(env, folder, workers, temps=(None,), progress=None, details=Non
     folder.mkdir(parents=True, exist_ok=True)
     check_netlist(env["netlist"])
     corner_temp = corner_temperature(env["header"])
-    block_runs = {"pump": measure_pump, "timing": measure_timing, "capacitance": measure_capacitance}
+    block_runs = {"pump": measure_pump, "timing": measure_timing, "capacitance": measure_capacitance,
+                  "kick": measure_kick}
 
     # Ladder taps first, since the oscillator table runs at them
     found = measure_vset(env, folder / "vset")
@@ -867,14 +966,21 @@ def characterise(env, folder, workers, temps=(None,), progress=None, details=Non
              f"{window[2]:.3f} V, {len(block_runs) + 1} block runs and {len(points)} oscillator points on "
              f"{workers} workers")
 
-    # Blocks, one run at a time
+    # Blocks, one run at a time; the pump and kick runs start from one run of the bias alone
     information = {}
+    start = settled_bias(env, folder / "bias")
     for name, run in block_runs.items():
-        result = run(env, folder / name)
+        if name == "pump":
+            result = run(env, folder / name, start=start)
+        elif name == "kick":
+            result = run(env, folder / name, found, found, start)
+        else:
+            result = run(env, folder / name)
         if isinstance(result, tuple):
             result, info = result
             information.update(info)
-        progress(f"{name}: " + ", ".join(f"{key} = {value:.4g}" for key, value in result.items()))
+        shown = {**result, **info} if name == "kick" else result
+        progress(f"{name}: " + ", ".join(f"{key} = {value:.4g}" for key, value in shown.items()))
         found.update(result)
 
     # Oscillator points
@@ -885,8 +991,8 @@ def characterise(env, folder, workers, temps=(None,), progress=None, details=Non
     for code in range(ICP_CODES):
         params[f"i_up[{code}]"] = found[f"i_up[{code}]"]
         params[f"i_dn[{code}]"] = found[f"i_dn[{code}]"]
-    params.update({key: found[key] for key in ("leak_vctrl", "leak_vint", "c_prop", "c_par", "c_int",
-                                               "c_int_seg")})
+    params.update({key: found[key] for key in ("leak_vctrl", "leak_vint", "c_prop", "c_par", "c_par_hold",
+                                               "c_int", "c_int_seg")})
     params.update({"vctrl_min": 0.0, "vctrl_max": float(env["vdd"]), "vctrl_start": 0.0, "vint_start": 0.0})
     params.update({key: found[key] for key in ("tap_low", "tap_mid", "tap_high", "r_vset")})
     params.update(oscillator_tables(frequencies, temps, corner_temp, kv_points, window))

@@ -220,7 +220,8 @@ def _crossing(function, low, high, level):
 
 
 def loop_figures(i_cp, kvco, divide, c_prop, c_par, c_int, t_hold, c_seg=0.0, r_seg=0.0):
-    """Closed-loop -3 dB bandwidth, phase margin at unity gain, crossover and peaking."""
+    """Closed-loop -3 dB bandwidth, phase margin at unity gain, crossover and peaking. c_par is
+    the capacitance on vctrl as a held pulse sees it (the model's c_par_hold) where it is known."""
     for name, value in (("i_cp", i_cp), ("kvco", kvco), ("divide", divide), ("c_prop", c_prop),
                         ("c_int", c_int), ("t_hold", t_hold)):
         if not (math.isfinite(value) and value > 0):
@@ -269,7 +270,7 @@ def trimmed_loop(tuning, params, divide, band, icp, vctrl, temp=None, cint_sel=0
         i_cp = 0.5 * (params[f"i_up[{icp}]"] + params[f"i_dn[{icp}]"])
         c_seg = params["c_int_seg"] if cint_sel else 0.0
         c_int = params["c_int"] + c_seg
-        c_prop, c_par, t_hold = params["c_prop"], params["c_par"], hold_time(params)
+        c_prop, c_par, t_hold = params["c_prop"], params["c_par_hold"], hold_time(params)
     except KeyError as error:
         raise LoopError(f"the parameters lack {error}") from error
     kvco = tuning.gain(band, vctrl, kv, temp)

@@ -199,3 +199,86 @@ def high_pass(gain):
     """|1 - H|^2 = |1/(1 + G)|^2, the loop's shaping of noise that enters at the oscillator."""
     return np.abs(1 / (1 + np.asarray(gain))) ** 2
 
+
+
+def low_pass(gain):
+    """|H|^2 = |G/(1 + G)|^2, the loop's shaping of noise that enters at the reference input."""
+    gain = np.asarray(gain)
+    return np.abs(gain / (1 + gain)) ** 2
+
+
+# Sources at the reference input
+
+def gated_current(fractions, flicker, white):
+    """One-sided spectrum (A^2/Hz) of one device's current noise that flows in part of each period.
+
+    fractions holds the fraction of the period that each state lasts, flicker (S, F) and white
+    (S, F) the device's spectra in those states. Slow noise passes through the mean of the gate,
+    white noise through its mean square, as in timing_rate:
+
+        S(f) = (sum_s d_s sqrt(S_fl,s(f)))^2 + sum_s d_s S_w,s(f).
+    """
+    fractions = np.asarray(fractions, dtype=float)
+    flicker = np.atleast_2d(np.asarray(flicker, dtype=float))
+    white = np.atleast_2d(np.asarray(white, dtype=float))
+    if fractions.ndim != 1 or flicker.shape != white.shape or flicker.shape[0] != len(fractions):
+        raise NoiseError("fractions (S,), flicker (S, F) and white (S, F) do not match")
+    for name, value in (("fractions", fractions), ("flicker", flicker), ("white", white)):
+        if not np.all(np.isfinite(value)):
+            raise NoiseError(f"{name} holds a value that is not finite")
+    if np.any(fractions < 0) or np.sum(fractions) > 1:
+        raise NoiseError(f"the on-time fractions {fractions} do not fit in one period")
+    if np.any(flicker < 0) or np.any(white < 0):
+        raise NoiseError("a noise spectrum is negative")
+    return np.sum(fractions[:, None] * np.sqrt(flicker), axis=0) ** 2 + np.sum(fractions[:, None] * white, axis=0)
+
+
+def pump_input_phase(s_current, i_cp):
+    """S_phi (rad^2/Hz) at the detector input that gives the pump current noise s_current (A^2/Hz).
+
+    The detector and pump turn a phase error into a mean current of I_CP/(2 pi) per radian.
+    """
+    if not (math.isfinite(i_cp) and i_cp > 0):
+        raise NoiseError(f"pump current {i_cp!r} A is not positive")
+    return np.asarray(s_current, dtype=float) * (2 * math.pi / i_cp) ** 2
+
+
+def edge_timing(flicker, white, current, window, rate):
+    """One-sided spectrum (s^2/Hz) of the timing of an edge that repeats at rate.
+
+    A noise current i into a node that a switching current I carries through the ramp moves its
+    crossing by the charge that i adds over the ramp's window, divided by I. Slow noise gives
+    (window/I)^2 S_fl(f). White noise gives an independent error of variance S_w window/(2 I^2)
+    at each edge, which spread over 0 to rate/2 is the flat S_w window/(I^2 rate).
+    """
+    for name, value in (("current", current), ("window", window), ("rate", rate)):
+        if not (math.isfinite(value) and value > 0):
+            raise NoiseError(f"edge {name} {value!r} is not positive")
+    flicker = np.asarray(flicker, dtype=float)
+    white = np.asarray(white, dtype=float)
+    if not (np.all(np.isfinite(flicker)) and np.all(np.isfinite(white))):
+        raise NoiseError("an edge's noise spectrum is not finite")
+    if np.any(flicker < 0) or np.any(white < 0):
+        raise NoiseError("an edge's noise spectrum is negative")
+    return (window / current) ** 2 * flicker + white * window / (current ** 2 * rate)
+
+
+def timing_phase(s_timing, f0):
+    """S_phi (rad^2/Hz) of a carrier f0 whose edges move by a timing noise s_timing (s^2/Hz)."""
+    return (2 * math.pi * f0) ** 2 * np.asarray(s_timing, dtype=float)
+
+
+def profile_phase_noise(profile, frequency):
+    """S_phi (rad^2/Hz) from a table of (offset Hz, L dBc/Hz), straight in L against log offset.
+
+    Beyond the table's ends the end values hold.
+    """
+    table = np.asarray(profile, dtype=float)
+    if table.ndim != 2 or table.shape[1] != 2 or len(table) < 2:
+        raise NoiseError("a phase noise profile is a table of two or more (offset, dBc/Hz) rows")
+    if not np.all(np.isfinite(table)) or np.any(table[:, 0] <= 0) or np.any(np.diff(table[:, 0]) <= 0):
+        raise NoiseError("the profile's offsets must be positive and rise, its levels finite")
+    if np.any(table[:, 1] >= 0):
+        raise NoiseError("a profile level of 0 dBc/Hz or more is not phase noise")
+    level = np.interp(np.log(np.asarray(frequency, dtype=float)), np.log(table[:, 0]), table[:, 1])
+    return 2 * 10 ** (level / 10)

@@ -7,8 +7,19 @@ from pathlib import Path
 import measure
 import spicerun
 
+# Each run starts from an operating point with the ring held, and vbp and vbn then settle with a
+# time constant of 4 to 9 ns, the longest at low vctrl and 125 C. Three cycles are read after a
+# settling time of SLOW_SKIP at 0.6 V falling linearly to SKIP at 1.2 V, and at least
+# SETTLE_CYCLES periods at the slowest expected frequency. Against the mean frequency over 60 to
+# 400 ns they read within 0.09% at bands 0, 4 and 7 and 0.6 to 1.2 V of tt (27 and 125 C),
+# ss_hot and ff_cold, where twelve cycles after 20 ns read up to 0.26% high at 0.6 V and 125 C
+# (scratch runs h_cpu/settle, schematic). The top bands read 0.06 to 0.10% low either way, from
+# a drift of the band switches' plates with a time constant of about 80 ns.
 SKIP = 20e-9
-CYCLES = 12
+SLOW_SKIP = 35e-9
+SKIP_RANGE = (0.6, 1.2)
+SETTLE_CYCLES = 10
+CYCLES = 3
 STEPS_PER_CYCLE = 50
 LEAST_STEPS = 45
 FIRST_GUESS = 800e6
@@ -96,7 +107,9 @@ def control_lines(runs):
     Runs after the first set the control voltage with alter, so one ngspice process measures
     every level of a band.
     """
-    lines = [".control", "set num_threads=1", "option method=trap", "set wr_singlescale",
+    # KLU read the same frequency within 0.002% as the default sparse solver, in about 10% less
+    # CPU (scratch runs h_cpu/settle/klu_*, schematic)
+    lines = [".control", "set num_threads=1", "option method=trap", "option klu", "set wr_singlescale",
              "set wr_vecnames"]
     for index, (vctrl, step, stop, data) in enumerate(runs):
         if index:
@@ -135,22 +148,31 @@ def point_name(band, vctrl, kv=KV_DEFAULT, temp=None):
     return name if temp is None else f"{name}_t{temp:g}"
 
 
-def sizing(expected, margins):
-    """Time step and stop time of a run for a frequency expected within margins."""
+def settling(vctrl):
+    """Settling time before the read cycles at a control voltage."""
+    low, high = SKIP_RANGE
+    share = min(1.0, max(0.0, (vctrl - low) / (high - low)))
+    return SLOW_SKIP + (SKIP - SLOW_SKIP) * share
+
+
+def sizing(expected, margins, vctrl=SKIP_RANGE[1]):
+    """Time step, stop time and settling time of a run for a frequency expected within margins."""
     fast, slow = margins
     step = 1 / (STEPS_PER_CYCLE * fast * expected)
-    stop = SKIP + (CYCLES + 1.5) / (slow * expected)
-    return step, stop
+    skip = max(settling(vctrl), SETTLE_CYCLES / (slow * expected))
+    stop = skip + (CYCLES + 1.5) / (slow * expected)
+    return step, stop, skip
 
 
-def analyse(data, vdd, step):
-    """Figures of one run, or the frequency seen when the run is too short or too coarse.
+def analyse(data, vdd, step, skip=SKIP):
+    """Figures of one run after its settling time, or the frequency seen when the run is too
+    short or too coarse.
 
     Returns (result, seen): result is None when the run needs repeating.
     """
     wave = measure.read_wrdata(data, COLUMNS)
     time = wave["time"]
-    late = time > SKIP
+    late = time > skip
     half = vdd / 2
 
     # Frequency on the ring phase, whose slow edges cross the level cleanly
@@ -172,11 +194,12 @@ def analyse(data, vdd, step):
             "currents": currents, "steps": 1 / (seen * step)}, seen
 
 
-def run_point(env, folder, band, vctrl, kv=KV_DEFAULT, temp=None, expected=None):
+def run_point(env, folder, band, vctrl, kv=KV_DEFAULT, temp=None, expected=None, margins=None):
     """Frequency, duty cycle and supply currents of one band at one control voltage.
 
-    The first run is sized from expected (800 MHz with wide margins when not given); a run
-    with too few cycles or steps a cycle is repeated, sized from what it measured.
+    The first run is sized from expected within margins (tight when not given), or for 800 MHz
+    with wide margins when expected is not given; a run with too few cycles or steps a cycle is
+    repeated, sized from what it measured.
     Returns a dict with frequency (Hz), duty (%), currents (A by supply name) and steps.
     """
     folder = Path(folder)
@@ -184,12 +207,12 @@ def run_point(env, folder, band, vctrl, kv=KV_DEFAULT, temp=None, expected=None)
     header = header_at(env, temp, folder)
     name = point_name(band, vctrl, kv, temp)
     data = folder / f"{name}.dat"
-    margins = WIDE_MARGINS if expected is None else TIGHT_MARGINS
+    margins = WIDE_MARGINS if expected is None else margins or TIGHT_MARGINS
     expected = expected or FIRST_GUESS
     for attempt in range(3):
-        step, stop = sizing(expected, margins)
+        step, stop, skip = sizing(expected, margins, vctrl)
         spicerun.run(deck(env, header, band, vctrl, kv, step, stop, data), folder, name)
-        result, seen = analyse(data, env["vdd"], step)
+        result, seen = analyse(data, env["vdd"], step, skip)
         if result:
             return result
         expected = seen or expected * margins[1] / 2
@@ -198,18 +221,21 @@ def run_point(env, folder, band, vctrl, kv=KV_DEFAULT, temp=None, expected=None)
                                    f"(last seen {expected / 1e6:.1f} MHz)")
 
 
-def run_series(env, folder, band, kv, temp, levels):
+def run_series(env, folder, band, kv, temp, levels, margins=None):
     """Several control voltages of one band in one ngspice process.
 
-    levels holds (vctrl, expected) pairs, expected in Hz or None. A level whose run turns out
-    too short or too coarse is repeated on its own by run_point. Returns {vctrl: result}.
+    levels holds (vctrl, expected) pairs, expected in Hz or None, and margins those of
+    run_point. A level whose run turns out too short or too coarse is repeated on its own by
+    run_point. Returns {vctrl: result}.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     header = header_at(env, temp, folder)
     runs = []
+    skips = {}
     for vctrl, expected in levels:
-        step, stop = sizing(expected or FIRST_GUESS, TIGHT_MARGINS if expected else WIDE_MARGINS)
+        step, stop, skips[vctrl] = sizing(expected or FIRST_GUESS,
+                                          margins or TIGHT_MARGINS if expected else WIDE_MARGINS, vctrl)
         runs.append((vctrl, step, stop, folder / f"{point_name(band, vctrl, kv, temp)}.dat"))
     name = f"band{band}_kv{kv}" + ("" if temp is None else f"_t{temp:g}") + "_series"
     spicerun.run(series_deck(env, header, band, kv, runs), folder, name)
@@ -217,19 +243,20 @@ def run_series(env, folder, band, kv, temp, levels):
     # Check each level, and repeat a short or coarse one from the frequency it showed
     results = {}
     for vctrl, step, stop, data in runs:
-        result, seen = analyse(data, env["vdd"], step)
+        result, seen = analyse(data, env["vdd"], step, skips[vctrl])
         if result is None:
             result = run_point(env, folder / point_name(band, vctrl, kv, temp), band, vctrl, kv, temp, seen)
         results[vctrl] = result
     return results
 
 
-def run_points(env, points, workers, folder=None, estimate=None, report=None):
+def run_points(env, points, workers, folder=None, estimate=None, report=None, margins=None):
     """Run many points, the levels of one band, kv and temperature in one series.
 
     points holds (band, vctrl, kv, temp) tuples. estimate(band, vctrl, kv, temp), when given,
-    sizes the first run. report(point, result) is called as each point ends. A lone point
-    runs in its own folder as before; a series runs in a folder of its own.
+    sizes the first run within margins (tight when not given). report(point, result) is called
+    as each point ends. A lone point runs in its own folder as before; a series runs in a folder
+    of its own.
     Returns {point: result}.
     """
     check_netlist(env["netlist"])
@@ -244,10 +271,10 @@ def run_points(env, points, workers, folder=None, estimate=None, report=None):
         if len(group) == 1:
             vctrl, guess = levels[0]
             found = {vctrl: run_point(env, base / point_name(band, vctrl, kv, temp), band, vctrl, kv,
-                                      temp, guess)}
+                                      temp, guess, margins)}
         else:
             series = f"band{band}_kv{kv}" + ("" if temp is None else f"_t{temp:g}")
-            found = run_series(env, base / series, band, kv, temp, levels)
+            found = run_series(env, base / series, band, kv, temp, levels, margins)
         results = {point: found[point[1]] for point in group}
         if report:
             for point in group:

@@ -12,7 +12,9 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
-LABELS = {"ring": "ring", "vccs_bias": "vccs and bias", "loop_filter": "C_prop kT/C"}
+LABELS = {"ring": "ring", "vccs_bias": "vccs and bias", "loop_filter": "C_prop kT/C", "pump": "pump",
+          "bias_pump": "pump unit current", "reference": "reference buffer", "crystal": "crystal (assumed)",
+          "detector": "detector", "divider": "divider"}
 
 
 def read(path):
@@ -36,22 +38,24 @@ def main():
     print(f"# plotting {len(offset)} offsets and groups {', '.join(groups)} from {options.csv}", flush=True)
 
     # Draw closed loop solid and the free-running oscillator dashed
-    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
-    colours = plt.rcParams["axes.prop_cycle"].by_key()["color"]
+    figure, axes = plt.subplots(figsize=(9, 6), dpi=100)
+    colours = plt.get_cmap("tab10").colors
     axes.semilogx(offset, table["closed_total_dbc_hz"], color="black", linewidth=2, label="total, closed loop")
-    axes.semilogx(offset, table["free_total_dbc_hz"], color="black", linestyle="--", label="total, free-running")
+    axes.semilogx(offset, table["free_total_dbc_hz"], color="black", linestyle="--", label="oscillator, free-running")
     for colour, group in zip(colours, groups):
         name = LABELS.get(group, group)
-        axes.semilogx(offset, table[f"closed_{group}_dbc_hz"], color=colour, label=f"{name}, closed loop")
-        axes.semilogx(offset, table[f"free_{group}_dbc_hz"], color=colour, linestyle="--", linewidth=0.8,
-                      label=f"{name}, free-running")
+        axes.semilogx(offset, table[f"closed_{group}_dbc_hz"], color=colour, label=name)
+        if f"free_{group}_dbc_hz" in table:
+            axes.semilogx(offset, table[f"free_{group}_dbc_hz"], color=colour, linestyle="--", linewidth=0.8,
+                          label=f"{name}, free-running")
     axes.axvspan(10e3, 25e6, color="0.93", zorder=0)
     axes.set_xlabel("offset frequency (Hz)")
     axes.set_ylabel("L(f) (dBc/Hz)")
-    axes.set_title(f"Phase noise at 800 MHz, N = 16, {options.corner} (estimate from ISF and device noise)")
+    axes.set_title(f"Phase noise at 800 MHz, N = 16, {options.corner}\n"
+                   "(estimate from ISF, device noise and an assumed crystal profile)")
     axes.set_ylim(-170, -40)
     axes.grid(True, which="both", linewidth=0.3)
-    axes.legend(fontsize=7, loc="lower left", ncol=2)
+    axes.legend(fontsize=7, loc="upper right", ncol=2)
     figure.tight_layout()
     options.out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(options.out)

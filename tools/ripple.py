@@ -11,6 +11,13 @@ import measure
 TRIM_CODES = 8
 TRIM_OFFSET = 4
 
+# Labels of the spur's parts, and the share of the largest phasor by which their sum may miss
+# the total. Both sides integrate the same piecewise-linear record, one by midpoints of 4000
+# steps a cycle and one exactly, and they agreed within 2.1e-4 in every lock run (runs
+# s_spur_tt2, s_spur_ss_hot and s_spur_ff_cold, schematic except the extracted pump).
+PARTS = ("pedestal", "pulse", "rest")
+SPLIT_TOLERANCE = 1e-3
+
 
 def window_samples(time, value, frequency, start, cycles, points_per_cycle):
     """value resampled at the middles of points_per_cycle equal steps of each whole cycle from start."""
@@ -58,6 +65,7 @@ def fundamental(time, value, frequency, start, cycles, points_per_cycle=4000, dr
 def phasor_at_zero_drift(first, second):
     """Phasor where the drift is zero, on the line through two (phasor, drift) pairs.
 
+    A phasor may be an array of them, such as a total and its parts, all taken at one weight.
     Both the drift and the step that the net charge leaves on C_prop are linear in the
     feedback phase, so the phasor of a run without net charge lies on that line.
     """
@@ -149,14 +157,142 @@ def final_state(data, prefixes, skip=()):
     return state
 
 
+def merged(spans):
+    """(begin, end) spans with the overlapping ones joined, in time order."""
+    joined = []
+    for begin, end in sorted((float(begin), float(end)) for begin, end in spans):
+        if joined and begin <= joined[-1][1]:
+            joined[-1][1] = max(joined[-1][1], end)
+        else:
+            joined.append([begin, end])
+    return [tuple(span) for span in joined]
+
+
 def merged_spans(starts, length):
     """(begin, end) spans of the given length from each start, overlapping ones merged, in time order."""
     if not length > 0:
         raise measure.MeasurementError(f"span length {length!r} is not positive")
-    merged = []
-    for begin in sorted(float(start) for start in starts):
-        if merged and begin <= merged[-1][1]:
-            merged[-1][1] = max(merged[-1][1], begin + length)
-        else:
-            merged.append([begin, begin + length])
-    return [tuple(span) for span in merged]
+    return merged((start, float(start) + length) for start in starts)
+
+
+# Spur parts by time window
+
+def high_spans(time, value, level):
+    """(begin, end) spans in which value is at or above level, a span open at a record end closed there."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    rises = list(measure.crossings(time, value, level, "rise"))
+    falls = list(measure.crossings(time, value, level, "fall"))
+    if value[0] >= level:
+        rises.insert(0, time[0])
+    if value[-1] >= level:
+        falls.append(time[-1])
+    return list(zip(rises, falls))
+
+
+def split_windows(reset, pulses, settle):
+    """Labelled windows (begin, end, label) of the reset and the pump pulses, each with its settling.
+
+    reset and pulses are the spans in which the reset switch or the pump's switches are driven.
+    A window runs on for settle after its drive ends, but no further than the next window's
+    start. A pulse that overlaps a reset cannot be told from it, so it fails.
+    """
+    if not settle >= 0:
+        raise measure.MeasurementError(f"settling time {settle!r} is negative")
+    windows = sorted([(begin, end, "pedestal") for begin, end in merged(reset)]
+                     + [(begin, end, "pulse") for begin, end in merged(pulses)])
+    for first, second in zip(windows, windows[1:]):
+        if second[0] < first[1]:
+            raise measure.MeasurementError(
+                f"the {first[2]} window from {first[0]:.4e} to {first[1]:.4e} s overlaps the {second[2]} window "
+                f"from {second[0]:.4e} s")
+    labelled = []
+    for index, (begin, end, label) in enumerate(windows):
+        following = windows[index + 1][0] if index + 1 < len(windows) else math.inf
+        labelled.append((begin, min(end + settle, following), label))
+    return labelled
+
+
+def slope_phasor(time, value, omega, start, begin, end):
+    """Integral of the slope of value times exp(-j omega (t - start)) from begin to end.
+
+    value is taken as piecewise linear between its samples, whose slope is constant on each
+    step, so every step integrates exactly.
+    """
+    inside = (time > begin) & (time < end)
+    points = np.concatenate(([begin], time[inside], [end]))
+    values = np.interp(points, time, value)
+    turns = np.exp(-1j * omega * (points - start))
+    steps = np.diff(points)
+    slopes = np.diff(values) / steps
+    return complex(np.sum(slopes * (turns[:-1] - turns[1:])) / (1j * omega))
+
+
+def split_fundamental(time, value, frequency, start, cycles, windows, drift, points_per_cycle=4000):
+    """Fundamental of value as by fundamental(), and its parts from the labelled windows.
+
+    Over whole cycles the fundamental X = 2/(K T) times the integral of v exp(-j w (t - start))
+    equals 2/(j w K T) times the integral of dv/dt exp(-j w (t - start)), less the step
+    v(stop) - v(start). The slope integral is split into the windows of each label in PARTS,
+    and the rest of the time together with the end step goes to 'rest'. The drift is taken
+    off first, as fundamental() does. Every cycle must hold the start of exactly one window
+    of each label, and the parts must add to the total within SPLIT_TOLERANCE.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.ndim != 1 or len(time) < 2:
+        raise measure.MeasurementError("time and value must be 1-D arrays of one length, two samples or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise measure.MeasurementError("the record holds nan or inf")
+    if np.any(np.diff(time) <= 0):
+        raise measure.MeasurementError("the record's time does not increase at every sample")
+    total, _ = fundamental(time, value, frequency, start, cycles, points_per_cycle, drift)
+
+    period = 1 / frequency
+    stop = start + cycles * period
+    for label in PARTS[:-1]:
+        begins = np.array([begin for begin, _, name in windows if name == label])
+        for cycle in range(cycles):
+            low = start + cycle * period
+            count = int(np.sum((begins >= low) & (begins < low + period)))
+            if count != 1:
+                raise measure.MeasurementError(f"cycle {cycle} from {low:.4e} s holds {count} {label} windows, not one")
+
+    # Detrend as fundamental() does
+    value = value - drift * ((time - start) * frequency - cycles / 2)
+    omega = 2 * math.pi * frequency
+    scale = 2 / (1j * omega * cycles * period)
+
+    # Windows clipped to the cycles, the gaps between them to the rest
+    parts = dict.fromkeys(PARTS, 0j)
+    edge = start
+    previous = -math.inf
+    for begin, end, label in sorted(windows):
+        if label not in PARTS[:-1]:
+            raise measure.MeasurementError(f"a window has the label {label!r}, not one of {', '.join(PARTS[:-1])}")
+        if begin < previous:
+            raise measure.MeasurementError(f"the {label} window from {begin:.4e} s overlaps the one before it")
+        previous = end
+        begin, end = max(begin, start), min(end, stop)
+        if end <= begin:
+            continue
+        if begin > edge:
+            parts["rest"] += scale * slope_phasor(time, value, omega, start, edge, begin)
+        parts[label] += scale * slope_phasor(time, value, omega, start, begin, end)
+        edge = end
+    if stop > edge:
+        parts["rest"] += scale * slope_phasor(time, value, omega, start, edge, stop)
+    ends = np.interp([start, stop], time, value)
+    parts["rest"] -= scale * (ends[1] - ends[0])
+
+    check_parts(total, parts)
+    return total, parts
+
+
+def check_parts(total, parts):
+    """Fail unless the parts add to the total within SPLIT_TOLERANCE of the largest phasor."""
+    error = abs(sum(parts.values()) - total)
+    largest = max([abs(total)] + [abs(part) for part in parts.values()])
+    if not error <= SPLIT_TOLERANCE * largest:
+        raise measure.MeasurementError(f"the spur's parts add to {abs(sum(parts.values())) * 1e6:.3f} uV against a "
+                                       f"total of {abs(total) * 1e6:.3f} uV, {error * 1e6:.3f} uV apart")

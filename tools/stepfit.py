@@ -112,6 +112,39 @@ def gain_error_pct(model, transistors):
     return 100.0 * abs(model["gain"] - transistors["gain"]) / transistors["gain"]
 
 
+def damping(gain, zero):
+    """Damping factor of the closed loop that a fitted gain and zero give.
+
+    The poles of z^2 + (gain - 2) z + (1 - gain zero) are mapped to s = ln(z)/T, and the
+    factor is -(s1 + s2)/(2 sqrt(s1 s2)), which holds for a complex pair and for two real poles
+    alike and does not depend on T.
+    """
+    if not (math.isfinite(gain) and math.isfinite(zero) and gain > 0 and 0 < zero < 1):
+        raise measure.MeasurementError(f"no damping for gain {gain!r} and zero {zero!r}")
+    if not stable(gain, zero):
+        raise measure.MeasurementError(f"the loop of gain {gain:.4g} and zero {zero:.4g} is not stable")
+    poles = np.roots([1.0, gain - 2.0, 1.0 - gain * zero]).astype(complex)
+    if np.any((np.abs(poles.imag) < 1e-12) & (poles.real <= 0)):
+        raise measure.MeasurementError(f"the loop of gain {gain:.4g} and zero {zero:.4g} has a pole on the "
+                                       "negative axis, which no continuous loop has")
+    s = np.log(poles)
+    value = complex(-(s[0] + s[1]) / (2 * np.sqrt(s[0] * s[1])))
+    if not (abs(value.imag) < 1e-9 * max(1.0, abs(value.real)) and value.real > 0):
+        raise measure.MeasurementError(f"the loop of gain {gain:.4g} and zero {zero:.4g} gives damping {value!r}")
+    return value.real
+
+
+def damping_error_pct(model, transistors):
+    """Difference of the damping of two fits in percent of the transistors' damping, as a magnitude.
+
+    Damping is compared rather than the zero, since it weighs the gain and the zero together as
+    the overshoot and the phase margin do, while the zero alone sits within 2% of 0.94 in every
+    fit and hides a gain error.
+    """
+    reference = damping(transistors["gain"], transistors["zero"])
+    return 100.0 * abs(damping(model["gain"], model["zero"]) - reference) / reference
+
+
 def step_difference_pct(model, transistors, step, least=LEAST_CYCLES):
     """Largest per-cycle difference of two step responses in percent of the step.
 
@@ -193,6 +226,9 @@ def main():
         raise SystemExit("no transistor response to fit")
     if "model" in fits:
         print(f"gain difference {gain_error_pct(fits['model'], fits['transistors']):.1f}%", flush=True)
+        print(f"damping {damping(fits['transistors']['gain'], fits['transistors']['zero']):.3f} transistors, "
+              f"{damping(fits['model']['gain'], fits['model']['zero']):.3f} model, difference "
+              f"{damping_error_pct(fits['model'], fits['transistors']):.1f}%", flush=True)
 
 
 if __name__ == "__main__":
