@@ -260,8 +260,8 @@ Blocks and area
      - res_high_po ladder of 18 units and T-switches for the taps at 7/18, 9/18 and 11/18 of vdda (0.70, 0.90 and 1.10 V at 1.8 V)
      - 3.6 µA
    * - vccs
-     - Degenerated nfet_01v8_lvt input, kv bits on the degeneration, base current
-     - 263 µA
+     - Degenerated nfet_01v8_lvt input, kv bits on the degeneration, base current, every current twice the ring's so that the mirrors into the ring are 1x and 1.43x
+     - 452 µA
    * - ring
      - Three current-starved stages, the 3-bit band decoded into seven thermometer MIM units a stage (7.1 to 13.1 fF) for steps of about 13%
      - 376 µA
@@ -285,7 +285,9 @@ lead.flow). The other analog blocks are schematics, so their area is not reporte
 
 The currents are from the block benches at tt (vco bench at 808 MHz and divider at 800 MHz on
 the schematic; the pump's 201 µA from the pump cell bench on the extracted pump, run
-lead.cell_tt; the other detector-side blocks from the pump bench before the pump was drawn).
+lead.cell_tt; the other detector-side blocks from the pump bench before the pump was drawn;
+the vccs from an operating point at the lock point's 0.915 V and kv = 2, scratch run
+h_vccs/pw_tt_27, schematic).
 The obuf figure predates its oscillator path release, whose ten logic devices switch only while
 the oscillator path is unrequested, and was not measured again. The duty-cycle restorer's
 112 µA was measured at tt and 792 MHz (run h_obuf/edge, schematic).
@@ -337,11 +339,19 @@ Real-number model
 
 Each analog block has a model in ``model/`` written as its equations: the detector's delays,
 the pump's up and down currents for each icp code with the leakage of vctrl and vint, the
-switched-capacitor filter as charges moved by rst between C_prop, the parasitic capacitance on
-vctrl and C_int, vset's levels and resistance, the oscillator's frequency as a function of vctrl,
+switched-capacitor filter as charges moved by rst between C_prop, the capacitance on vctrl as a
+held pump pulse sees it and C_int, vset's levels and resistance, the oscillator's frequency as a function of vctrl,
 band, kv and temperature, and the divider. ``tools/characterise.py`` measures every parameter on the
 transistor blocks at the corner (through signoff's header and netlist) and at both temperature
 ends where the oscillator needs them, so no committed parameter file feeds a corner bench.
+
+The capacitance on vctrl is taken from a kick run, one 1 ns pump pulse from lock against the same
+run without it, rather than from the small-signal run. The pump amplifier's input pair follows
+vctrl at 100 kHz but lags a pulse, so a held step sees 667 to 842 fF where the small-signal run
+reads 582 to 672 fF (ff_cold to ss_hot). The pump's net charge per pulse is not yet modelled as
+a function of the lag: the transistors deliver about 1.2 times I_up times the lag at 0.3 ns and
+0.8 times at 1 ns, so their loop gain near lock is 5 to 14% above the model's (listed in
+``signoff/pending`` as model_kick).
 
 Plots
 -----

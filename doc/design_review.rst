@@ -281,6 +281,23 @@ Review of the release candidate
        N = 12 to 16, inside the bandwidth rows, so the pump keeps its codes.
      - Exists: model bench rows bandwidth_low, bandwidth_high and phase_margin at every N and
        both cint_sel values; the kvco row's range in signoff/pll.toml follows the new span.
+   * - M5
+     - The model was better damped than the transistors: at ss_hot a fit of the transistor lock
+       transient gave ζ = 0.60 against 0.73 for the model, and loop_gain_agreement read 32.6 to
+       47.4% at ff_cold, while the bandwidth and phase-margin rows are judged on the model.
+     - high
+     - The characterisation adds a kick run: one 1 ns pump pulse from lock against the same
+       run without it. The held step and the level after the reset give the charge and the
+       capacitance on vctrl as a held pulse sees it (c_par_hold, 667 to 842 fF against 582 to
+       672 fF at 100 kHz), because the pump amplifier's input pair lags a pulse. The filter
+       model, the loop figures of the model bench and the noise bench's loop use it. The
+       114 fF from vctrl to vint is reset with C_prop and is part of the measured C_prop. The
+       loop bench starts the model from the free run's frequency over whole divider cycles.
+       The pulse charge's dependence on the lag is not in the model yet (model_kick in
+       signoff/pending).
+     - Exists: loop bench rows loop_gain_agreement and loop_damping_agreement (ζ of both fits,
+       poles mapped to the s-plane, the larger difference of the settling and transistor
+       runs) at every corner; unit tests of the conversion in tests/test_stepfit.py.
    * - M6
      - The duty-restoring output buffer that the specification lists was not in the product,
        because its settling moved clk_out's rising edge, which the oscillator runs counted.

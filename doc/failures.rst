@@ -92,6 +92,65 @@ Band units sized on the fixed load alone
    are now a series on 65 fF with a ratio of 1.109, giving steps of 12.6 to 14.5% at tt, ss_hot
    and ff_cold (runs h_ring/vco_tt2, vco_ssh and vco_ffc).
 
+Jitter set by the vccs diodes
+   The noise bench estimated 10.98 ps of jitter at tt, of which the vccs and bias gave 8.85 ps,
+   most of it white noise of the vbn diode xnb (5.09 ps) and the vbp diode xpa (4.37 ps) (run
+   me2_noise_tt, schematic). The ring's sources and sinks mirrored the diodes at 2x and 2.9x, so
+   the diodes' noise current reached the ring multiplied by the square of those ratios. The vccs
+   now carries twice the ring's current from repeated fingers and resistor units, so the ratios
+   are 1x and 1.43x while vbp and vbn follow vctrl as before. The estimate fell to 9.53 ps at tt,
+   8.79 ps at ss_hot and 9.47 ps at ff_cold (runs a1_noise_tt, a1_noise_ss_hot and
+   a1_noise_ff_cold, schematic).
+
+vccs resistors halved by width
+   Halving the degeneration and base resistors by doubling their width moved vbp by up to
+   1.2 mV against the cell of one unit at tt (scratch deck dc_tt_27_vccs2, schematic), because
+   the head resistance of res_high_po does not scale with width. Each resistor is now a pair of
+   the original units in parallel, which matches to 0.3 mV or less at every corner and both
+   temperature ends.
+
+Scratch deck without the kit's ngspice behaviour
+   A scratch deck with xma at w = 4 and nf = 4 stopped in the BSIM4 parameter check (Dsub
+   negative, Pclm not positive). Without ngbehavior=hsa, ngspice chose the model bin from the
+   total width rather than the finger width. Scratch decks now run with the same .spiceinit as
+   the benches.
+
+Loop bandwidth with the doubled vccs input device
+   The doubled input device raised C_par on vctrl from 628 to 706 fF at tt, which lowered the
+   loop bandwidth at N = 16 from 1.370 to 1.338 MHz and the phase margin from 65.1 to 63.7
+   degrees, and raised the ring's share of the jitter from 6.38 to 6.51 ps (runs me2_noise_tt
+   and a1_noise_tt, schematic). Three times the current (run a2_noise_tt) cost as much again
+   for 0.45 ps less jitter, so the vccs stays at twice the ring's current.
+
+Oscillator frequency read before the bias settled
+   Oscillator runs read ph0 over twelve cycles after 20 ns. Runs of 150 to 400 ns showed that
+   vbp and vbn settle after the start with a time constant of 4 to 9 ns, longest at low vctrl
+   and 125 °C, so those readings were 0.04 to 0.10% high at band 0 and up to 0.26% high at
+   0.6 V and 125 °C (scratch runs h_cpu/settle, schematic). Four cycles read after the same
+   20 ns came out up to 0.28% above the old reading at 0.6 to 0.7 V and 125 °C (run
+   h_cpu/vco_tt_first). The settling time now falls from 35 ns at 0.6 V to 20 ns at 1.2 V, with
+   at least ten periods, and three cycles are read, which comes within 0.09% of the long runs.
+
+Slow drift of the top bands
+   At band 7 the frequency kept rising for about 100 ns after the start, reading 0.07 to 0.10%
+   low at 20 to 30 ns against the mean over 100 to 200 ns at tt, ss_hot and ff_cold, although
+   vbp and vbn had settled by 20 ns. The bottom plates of stage 1's band capacitors (xring.cb10
+   to cb16) rose by 62 mV between 30 and 140 ns (scratch run h_cpu/settle/all_b7, schematic).
+   No practical settling time removes it, so the top bands read 0.06 to 0.10% low. It is
+   listed, not mended (oscillator_runner_start in ``signoff/pending``).
+
+Fewer steps a cycle in the oscillator runs
+   At 35 steps a cycle an oscillator run read 0.19 to 0.28% below one at 70 steps (0.07 to
+   0.09% at 50) and took as much CPU as at 50, because the longer steps took more Newton
+   iterations (scratch runs h_cpu/settle/s35_*, s50_*, s70_*, schematic). The step stays at 50
+   steps a cycle.
+
+Coarse settling with a breakpoint grid
+   Running the settling time on coarse steps and the read cycles on a grid of breakpoints took
+   12 to 23 s of CPU a point against 8 to 12 s for a plain run, because ngspice cuts the step to
+   a tenth of the interval after each breakpoint, so every grid interval took four to five
+   steps (scratch runs h_cpu/settle/c12_*, schematic). The idea was dropped.
+
 Loop filter
 -----------
 
@@ -592,6 +651,37 @@ Spur bench time
    runs cost 55 s against 37 s and moved the drift by 8 µV. A 1 ns step limit in the leakage run
    saved 20% but moved the vctrl leakage from -1.6 to -2.2 pA at tt. None of these was kept.
 
+Pulse window opened by the detector's outputs
+   With the pulse window opening where up or dn passed a tenth of vdda, the pulse part at zero
+   drift read 3.4 µV at tt, but 12.9 µV with the level at 5% and 19.0 µV at 20%. vctrl moves by
+   about 0.1 mV some 100 ps before up or dn rise, through the detector and the pump's switches,
+   and that movement fell in the pulse or in the rest depending on the level (run s_spur_tt,
+   schematic except the extracted pump). The window now opens at the first rising edge on
+   ref_pfd or fb_clk after the reset, and the pulse part stays between 3.42 and 3.51 µV for
+   levels of 3 to 50%.
+
+Reset window closed with rst
+   Closing the reset window where rst fell back left the ringing of vctrl after the gate opens
+   in the rest. In lock0 at tt the pedestal and rest parts read 1982 and 2110 µV in near
+   opposition against a total of 250 µV (run s_spur_tt). The pump buffers rst to its gate, and
+   the deepest dip of vctrl (17 mV) comes 125 ps after rst has fallen to a tenth of vdda. Each
+   window now runs on for 1 ns, the least gap that the nocg keeps before ref_pfd, or up to the
+   next window. From 0.5 to 1.5 ns of settling the pedestal part moves by 0.8 µV or less at
+   every corner.
+
+Reference spur set by the reset gate's edges
+   The plan put the spur on leakage, but 1 nA gives only 20 aC a period, about -100 dBc. Split
+   by time window at zero drift, the reset window carries 333.0, 53.3 and 349.3 µV of the 333.4,
+   47.5 and 360.3 µV fundamental at tt, ss_hot and ff_cold. The pump pulses carry 2.6 to 3.5 µV
+   and the rest 6.9 to 18.3 µV (runs s_spur_tt2, s_spur_ss_hot and s_spur_ff_cold, schematic
+   except the extracted pump). Inside the reset, vctrl dips by 17 to 28 mV for about 0.1 ns at
+   the gate's edges, where the falling one of rsn and rsp leads the rising one by 15 ps
+   (scratch runs diag_tt and diag_ff_cold, the lock1 decks with rsn and rsp saved). At ss_hot
+   the edges are within 11 ps and the dips are 4 to 9 mV, so its ripple is 7 times smaller. The
+   held pedestal, taken away while the gate is on, makes the remainder. No circuit was changed,
+   because the row holds with 15.8 dB of margin at ff_cold. Matched rise and fall on rsn and rsp
+   is where a lower spur would come from.
+
 Pump benches
 ------------
 
@@ -805,6 +895,15 @@ Divider counted from its second period
    third rise again, as before, and every case counts N at ff_cold (run lead.div_ff), at about
    3 CPU-minutes a run instead of 2.
 
+CPU of single bench runs on a loaded machine
+   The divider bench with KLU took 168.8 and 210.2 s at the two temperature ends against 191.3
+   and 167.0 s without (runs h_cpu/divider_tt_before and h_cpu/divider_tt), while the same deck
+   run back to back took 55.9 and 57.7 s against 71.0 and 73.5 s (scratch runs
+   h_cpu/divider_klu). The CPU seconds of one run moved by up to 30% with the machine's load,
+   so savings are now taken from old and new runs made back to back (runs h_cpu/ab). The
+   oscillator runs, the divider, gate, characterisation, spur and noise transients now use KLU;
+   .noise runs stay on the sparse solver.
+
 Loop agreement rows
 -------------------
 
@@ -834,3 +933,106 @@ loop_gain_agreement on the drawn pump
    in ``signoff/pending``. Drawing C_prop smaller by the coupling would restore the damping, but
    bandwidth_high at ff_cold had almost no margin with the old total, so it waits for a run of
    the model bench at every corner.
+
+Capacitance on vctrl as a pulse sees it
+   The small-signal run reads C_par at 100 kHz as 582, 628 and 672 fF at ff_cold, tt and ss_hot
+   (extracted pump). One 1 ns pump pulse against a run without it holds a step on vctrl that
+   still creeps up for 2.5 ns at ff_cold and 4 ns at tt, and its mean over the hold gives 667,
+   736 and 842 fF (runs h_model/new_loop_ff, new_loop_tt and new_loop_ss). The amplifier's input
+   pair and about 42 fF of wiring to vbuf and b1 follow vctrl at 100 kHz but lag a pulse, so
+   the model's proportional step was 5 to 8% too large and its damping 0.75 against 0.64 at tt.
+   The filter model, the loop figures and the noise bench's loop now use c_par_hold from this
+   kick run. The settling run's damping now differs by 4.7 to 9.5% and loop_gain_agreement
+   reads 10.5, 5.7 and 4.1% at tt, ss_hot and ff_cold (was 16.5, 7.8 and 17.2%).
+
+Charge of a pump pulse against the lag
+   Probes on the pump's output switches (scratch deck, tt, icp 3, extracted pump) gave a net
+   charge of 1.18 times I_up times the lag at 0.3 ns and 0.82 times at 1 ns. A sweep at icp 1
+   gave 1.3 times at 0.3 ns and 0.78 times at 1.5 ns. The detector's reset width changes with
+   which input comes later, and each switch turns on with a spike of about 1.7 times its
+   current. The first correction of the loop bench's transistor run is therefore 93.5 ps
+   against the model's 131.8 ps at tt (run h_model/new_loop_tt), and fits over cycles 10 to 100
+   of the settling run give the transistors 5% (tt) and 14% (ss_hot) more loop gain than the
+   model. The model does not carry this yet (model_kick in ``signoff/pending``).
+
+Reset pedestal in a disturbed start
+   A first kick deck began with a 20 ns up pulse. Four cycles later a 1.25 ns kick left vctrl
+   1.2 mV below vint after the next reset (-15% of the held step). Decks started in lock, each
+   kick taken against a run without it, gave -0.2% to +8% at ff_cold and tt, so the first
+   figure came from the still-settling amplifier. The kick run starts in lock and subtracts a
+   run without the kick. The pedestal is printed and not modelled.
+
+Start offset of the loop bench's transistor run
+   The transistor run read +819 ppm from its clk_vco periods before release at ff_cold, while
+   the free run at the same vint read -112 ppm (run h_model/base_loop_ff). Over whole divider
+   cycles the two read +720 to +870 and -260 to -450 ppm, so the difference is real. vctrl
+   sits 1 to 3 mV above vint after each reset by an amount that differs from run to run, and a
+   second run from the same start read -400 ppm (run h_model/new_loop_ff). After the release
+   the transistors followed the model best when it started between 0 and 300 ppm (step
+   difference 4.6% at 0 ppm, 9.8% at +819 ppm), and the short fit's damping moved from 0.73 to
+   0.66 over that range. The model now starts from the free run's frequency over whole divider
+   cycles, and model_agreement at ff_cold went from 9.78% to 5.52%.
+
+Oscillator creep in the transistor run
+   The free-running core's frequency still rises by about 1 ppm/ns at tt and 2 to 3 ppm/ns at
+   ss_hot when the transistor run is released (runs h_model/new_loop_tt and new_loop_ss), which
+   the model's step response, started at one frequency, does not have. In a sampled loop with
+   the model's fit, a creep of 1.25 ppm/ns lowers the damping of the 16-cycle fit from 0.691 to
+   0.633. With the pulse charge above it left the transistor run's damping at tt 20.7% below
+   the model's (0.573 against 0.691), over the 20% of loop_damping_agreement. With the vccs at
+   twice the ring's current, whose larger input device adds about 78 fF on vctrl to both sides,
+   the CI run of commit f0d59b3 reads 18.1%, 8.8% and 9.5% at tt, ss_hot and ff_cold, so the
+   row is met at every corner with little margin at tt. The creep itself is not removed.
+
+vco bench past its time-out
+   In the CI run of commit f0d59b3 the vco bench at ff_cold, -40 C had not finished after its
+   10 minutes, with eleven ngspice processes on the machine's 8 cores, and the run ended in
+   SIGNOFF FAIL. Its 125 C run took 9.6 minutes of wall time for 6.8 of CPU. The time-outs of the
+   vco, divider and loop benches are now 20, 12 and 60 minutes, twice or more their wall time
+   under that load.
+
+Noise budget
+------------
+
+Divider edge outside the switching-path run
+   At ss_hot and ff_cold the first runs of the extended noise bench (n_ss1, n_ff1) stopped with
+   "xcell1.mod_out has no rise edge after 1.2000e-08 s". The 2/3 chain starts at a phase set by
+   its operating point, and the 15 ns record was shorter than the 20 ns output period at N = 16,
+   so the first rise of mod_out could fall after it. The record now runs from 5 to 30 ns and the
+   edge is taken after 8 ns, which always leaves a whole output period.
+
+Switching-path run over its CPU share
+   The first run of the switching paths, with the extracted pump as the detector's load, a 5 ps
+   step limit and three reference cycles, took 63 s of CPU at tt, most of the 0.7 minute allowed
+   for every new noise run. Taking the second reference edge instead of the third changed no
+   crossing, and a 25 ps limit brought the run to 13 s. The slews read at the crossings moved by
+   up to 19% on the fastest edges (clk, 34.5 to 27.9 V/ns), which carry the least noise (scratch
+   runs at tt, schematic with extracted pump).
+
+Bias servo in .noise
+   With phi1 and phi2 held, the bias servo has no DC path from hold. gate_filt went to 1.8 V and
+   ib_cp rose from 0.63 to 1.24 V, so the pump's units were off (scratch run, schematic, tt). A
+   resistor from hold to ground now stands in for the switched capacitor in the pump's .noise
+   runs, fitted so that gate_filt matches the running servo. It comes out at 201 kΩ at tt against
+   1/(C_ref f_ref) = 200 kΩ, and its 4kT/R equals the noise of the capacitor's two kT/C samples a
+   cycle.
+
+Stand-in fit on the whole pump
+   Fitting that resistor with the extracted pump in the deck took 13.5 s of CPU for 25 operating
+   points. The bias cell with the characterisation's diode loads gives the same resistance (201.3
+   against 200.4 kΩ at tt) with 17 points in under a second, so the fit uses it.
+
+Noise bench importing itself
+   benches/noise.py and tools/noise.py share a module name, and the bench put its own folder
+   first on the path. It reached tools/noise.py only because benches/loop.py, imported first,
+   puts tools ahead again. The bench now puts tools first itself.
+
+Pump noise above its hand estimate
+   With every source in the budget the pump gives 1.64 ps at tt, 1.98 ps at ss_hot and 1.44 ps at
+   ff_cold (runs n_tt2, n_ss2, n_ff2, extracted pump), against a hand estimate of 0.5 ps, and
+   jitter_typical reads 11.11 ps at tt. With both switches on, 48% of the pump's current noise at
+   100 kHz comes from the sink's two reference units (xmrn1, xmrn2) and 23% from the two source
+   units that feed them (xmcp1, xmcp2). Their noise reaches vctrl through the ratio of five output
+   units to two at icp = 1, 6.25 times in power. The noise of ib_cp and of the source-side
+   reference unit cancels while up and dn are both on. Not fixed yet: more reference units, or a
+   filter on vbn, would lower it.
