@@ -146,14 +146,19 @@ def element_nodes(line):
     return [word for word in line.split()[1:] if "=" not in word]
 
 
+def probe_cell(netlist, name, nodes):
+    """A subcircuit with inner nodes brought out as ports, as subcircuit <name>_probe."""
+    ports, body = subcircuit(netlist, name)
+    found = {node for line in body for node in element_nodes(line)}
+    missing = [node for node in nodes if node not in found]
+    if missing:
+        raise measure.MeasurementError(f"{name} has no node {', '.join(missing)}")
+    return "\n".join([f".subckt {name}_probe " + " ".join(ports + list(nodes)), *body, f".ends {name}_probe"]) + "\n"
+
+
 def probe_ring(netlist):
     """The ring with its starving nodes brought out as ports, as subcircuit ring_probe."""
-    ports, body = subcircuit(netlist, "ring")
-    found = {node for line in body for node in element_nodes(line)}
-    missing = [node for node in INNER_NODES if node not in found]
-    if missing:
-        raise measure.MeasurementError(f"the ring has no node {', '.join(missing)}")
-    return "\n".join([".subckt ring_probe " + " ".join(ports + INNER_NODES), *body, ".ends ring_probe"]) + "\n"
+    return probe_cell(netlist, "ring", INNER_NODES)
 
 
 def receivers(netlist):
@@ -807,12 +812,7 @@ def edge_spectra(env, folder, stages, grid):
 
 def bias_probe(netlist):
     """The bias cell with its servo's hold and gate_filt nodes brought out, as bias_probe."""
-    ports, body = subcircuit(netlist, "bias")
-    found = {node for line in body for node in element_nodes(line)}
-    missing = [node for node in SERVO_NODES if node not in found]
-    if missing:
-        raise measure.MeasurementError(f"the bias cell has no node {', '.join(missing)}")
-    return "\n".join([".subckt bias_probe " + " ".join(ports + list(SERVO_NODES)), *body, ".ends bias_probe"]) + "\n"
+    return probe_cell(netlist, "bias", SERVO_NODES)
 
 
 def pump_deck(env, icp, vctrl, resistance):

@@ -192,7 +192,7 @@ Limits are the specification's, and rows that are not in the specification are t
 own. A row marked pending is listed in signoff/pending with its reason.
 
 The table is written by ``tools/datasheet.py`` from the values of the whole CI run of commit
-05983e9 (``build/signoff/pll/spec/values.csv`` and its pump counterpart), every row at every
+6694670 (``build/signoff/pll/spec/values.csv`` and its pump counterpart), every row at every
 corner.
 
 .. include:: characteristics.rst

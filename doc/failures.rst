@@ -982,7 +982,28 @@ Oscillator creep in the transistor run
    the model's (0.573 against 0.691), over the 20% of loop_damping_agreement. With the vccs at
    twice the ring's current, whose larger input device adds about 78 fF on vctrl to both sides,
    the CI run of commit f0d59b3 reads 18.1%, 8.8% and 9.5% at tt, ss_hot and ff_cold, so the
-   row is met at every corner with little margin at tt. The creep itself is not removed.
+   row is met at every corner with little margin at tt.
+
+Oscillator creep after the transistor run's release
+   With the vccs at twice the ring's current, free runs of the whole core with vint held for
+   500 ns (scratch runs h_damp/creep_tt, creep_ss and creep_ff, schematic with extracted pump)
+   show the floating plates of the switched-out band units settled within 40 ns, before the
+   release at 53 to 68 ns. After 60 ns the frequency moves by -0.16 ppm/ns at tt and -0.25 ppm/ns
+   at ss_hot, and at ff_cold it only follows vctrl's reset offset. The earlier vccs still rose by
+   660 to 4100 ppm between the first two divider cycles after 20 ns. In a sampled loop with the
+   model's fit, the creep that remains moves the 16-cycle damping by less than 0.012, so the
+   bench was left as it is.
+
+Static phase error in the short transistor fit
+   After the vccs change the transistor run still reads a damping of 0.551 against the model's
+   0.651 at tt, 18.1% (run h_damp/base_tt, extracted pump). The transistors lock at -58 to
+   -79 ps of static phase error in the settling runs, while the model locks within 3 ps of
+   zero. The 16-cycle fit has no offset term, so it reads the approach to that lock point as
+   overshoot. Measured from each side's own lock point, the damping difference falls to 8.5% at
+   tt, 2.8% at ss_hot and 0.1% at ff_cold (runs h_damp/base_tt, base_ss and base_ff, refitted
+   offline), and the gain difference at tt rises from 9.4 to 14.1%. The bench still fits both
+   sides from zero, as the row was defined; the static offset belongs with the pump's pulse
+   charge (model_kick in ``signoff/pending``).
 
 vco bench past its time-out
    In the CI run of commit f0d59b3 the vco bench at ff_cold, -40 C had not finished after its
