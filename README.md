@@ -96,7 +96,8 @@ N from 12 to 16 at every corner, and gives the bandwidth and phase margin rows w
 temperature and passives are recorded in `doc/crossings.rst`.
 
 The jitter rows are estimates from the noise bench, which adds every source of the loop at its
-lock point. Its parts in the same run, in ps rms from 10 kHz to 25 MHz (they add in power):
+lock point. Its parts in the same run (schematic blocks with the extracted pump), in ps rms
+from 10 kHz to 25 MHz (they add in power):
 
 | Source | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -111,16 +112,18 @@ lock point. Its parts in the same run, in ps rms from 10 kHz to 25 MHz (they add
 | crystal (assumed typical 50 MHz oscillator, see the datasheet) | 0.16 | 0.16 | 0.16 |
 | total (jitter_ps) | 10.04 | 9.46 | 9.85 |
 
-The reference spur comes from the C_prop reset. Of the 50 MHz ripple on vctrl (319, 44 and
-341 µV at tt, ss_hot and ff_cold) the reset window carries 320, 49 and 334 µV, the pump pulses 3.6,
-2.4 and 4.1 µV and the rest 6.7, 9.8 and 20.6 µV, as phasors that add to the total.
+The reference spur comes from the C_prop reset. In the spur bench of the same run (extracted
+pump), the 50 MHz ripple on vctrl is 319, 44 and 341 µV at tt, ss_hot and ff_cold. The reset
+window carries 320, 49 and 334 µV of it, the pump pulses 3.6, 2.4 and 4.1 µV and the rest 6.7,
+9.8 and 20.6 µV, as phasors that add to the total.
 
 ### Run time
 
 The same run took 33.9 minutes of wall time on 8 cores and 233.7 CPU-minutes in all (229.7 for
 `signoff/pll.toml` with its three fault reruns, 3.9 for `signoff/pump.toml`), against the
-budget of 200 CPU-minutes (`signoff/pending`, cpu_budget). CPU-minutes of each bench, summed
-over its runs:
+budget of 200 CPU-minutes (`signoff/pending`, cpu_budget). A second clean-clone run, of commit
+47344bd (the same benches, identical figures), took 30.3 minutes and 209.9 CPU-minutes on a
+less loaded machine. CPU-minutes of each bench in the run of 6694670, summed over its runs:
 
 | Bench | Runs | CPU-minutes | Longest run (wall) |
 |---|---|---|---|
