@@ -98,8 +98,7 @@ edges. The lock output and STATUS[0] are on ref_clk. Any later window with a dif
 a loss of lock: out_en falls first (state 13), and the controller recalibrates from precharge
 without any register write. You will therefore see lock fall and rise again once, about 100 µs
 apart, if the loop is disturbed. A temperature ramp of -40 to 125 °C in 20 ms does not cause one
-at tt and ss_hot (model bench). At ff_cold the slowest band cannot reach 600 MHz, so N = 12 and
-13 set cal_fail there (see the pending list in signoff/pending).
+at tt, ss_hot or ff_cold (model bench).
 
 cal_fail (STATUS[1] and the cal_fail output) means that no band can reach N·50 MHz inside its
 calibration window. The output then stays gated until you write a register that restarts the
